@@ -1,0 +1,44 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist
+from .kits import KITS, KitError, SizeError, load_kit
+from .layout import GENERATORS
+from .layout.magic import MagicError
+
+CELLS = tuple(GENERATORS)
+
+
+def build(kit_name, cells, root):
+    kit = load_kit(kit_name)
+    root = Path(root) / kit.name
+    for cell in cells:
+        net = netlist.write(kit, cell, root / "netlist" / f"{cell}.spice")
+        gds = root / "gds" / f"{cell}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        gds.unlink(missing_ok=True)
+        GENERATORS[cell](kit, gds, root / "magic" / cell)
+        if not gds.is_file():
+            raise MagicError(f"{gds} was not written")
+        print(f"{kit.name} {cell}: {net} {gds}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="centroidcells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="write the netlists and layouts of one kit")
+    make.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    make.add_argument("--cell", action="append", choices=CELLS, help="default: every cell")
+    make.add_argument("--root", default="build")
+    args = parser.parse_args(argv)
+    try:
+        build(args.kit, args.cell or CELLS, args.root)
+    except (KitError, SizeError, MagicError) as error:
+        print(f"centroidcells: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+from . import sample_switch
+
+GENERATORS = {
+    "sample_switch": sample_switch.generate,
+}
