@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 KITS := sky130 sg13g2
 PYTHON ?= python3
 BUILD := build
@@ -18,10 +19,12 @@ signoff: $(addprefix signoff-,$(KITS))
 
 # signoff ends on SIGNOFF FAIL or ERROR with a non-zero exit, which stops make
 $(addprefix signoff-,$(KITS)): signoff-%: build-%
-	signoff run signoff/$*.toml
+	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
+	echo "stage signoff $*: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest:
-	$(PYTHON) -m pytest -q
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: pytest signoff pending
 

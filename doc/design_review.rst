@@ -1,0 +1,161 @@
+Design review
+=============
+
+The table below lists the findings of the review of the channel plan, each with the fix that was adopted and the test or run that covers it.
+The plan was reviewed before design work began by working concrete cases through it, and the SG13G2 copier change (T1 in triode, two-stage gain stage) was reviewed once more.
+
+Findings of the plan review
+---------------------------
+
+Rows R1 to R10 come from the review of the plan, and rows R11 to R16 from the further review of the SG13G2 copier change.
+The repository holds only the sample_switch cell with its DRC, LVS and PEX signoff, so none of the tests and runs below exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 30 27 10
+
+   * - id
+     - case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - A short across the gain stage turns T2 off, and in hold the output then carries all 10 uA of Mg, flat against out.
+       A window of 100 nA around the value at vdd/2 reports 0.37 V on SKY130 and 0.30 V on SG13G2 and passes, so the fault could never fail compliance.
+     - The compliance figure is vdd when the output current at vdd/2 is more than 100 nA from zero, because the copier then holds no current.
+     - The gain_stage_short_compliance fault, which must fail spec:compliance on both kits, and a bench case with the short drawn in the schematic.
+     - not built yet
+   * - R2
+     - Cutting T2 to a quarter of its width at most doubles its VDSsat (0.15 to 0.30 V on SKY130, 0.13 to 0.14 V in weak inversion on SG13G2).
+       The lowest out stays at or below 0.55 V and the gain stage still regulates T2 in triode, which can leave compliance under 0.6 V.
+     - The faulted figure is first computed with headroom.py and one bench run.
+       The entry is kept as specified and, if it is not caught, is listed in a pending row with its figure and analysis.
+       T2 is never made smaller to catch the fault.
+     - The cascode_quarter_w fault on both kits, with the predicted and the simulated faulted figure added to this row.
+     - not built yet
+   * - R3
+     - Mg is a PMOS, so the output current divided by the change of pd is negative.
+       A negative figure defeats a row that has only a maximum, and sigma over mean turns negative.
+     - gain_us is the output current over the drop of pd, which is positive.
+     - The gain bench, compared once by hand with gm of Mg from an ``.op`` run for sign and magnitude.
+     - not built yet
+   * - R4
+     - The current of a single transistor keeps rising through channel-length modulation, and the point within 1 % of the current at the top of the sweep lands near the top itself.
+       On SKY130 that is 1.3 to 1.5 V for V_A of 10 to 30 V, ten times the limit of the equation.
+     - The 1 % point is taken against a line I_sat (1 + V/V_A) fitted to the upper part of the sweep.
+     - A unit test on a synthetic curve with known V_P and V_A, and DC sweeps of all five configurations on both kits.
+     - not built yet
+   * - R5
+     - On SG13G2 at 1 uA and sf_hot the reset level is 0.8 V, and an NMOS reset switch with its gate at 1.08 V is in subthreshold and passes only tens of nA.
+       It cannot restore 250 fC within 1 us, and the next read starts at two to three times iset.
+     - Srst is a transmission gate driven by rst and rstb.
+     - A bench case in the crossings with two reads in a row under photocurrent and 1 uA stored, on SG13G2 at sf_hot.
+     - not built yet
+   * - R6
+     - A signoff run of 20 minutes a kit on eight cores takes 160 minutes on a two-core machine.
+       That is beyond both the 60-minute limit and the 120-minute cut-off of CI.
+     - Each kit gets 45 core-minutes, timed under ``taskset -c 0,1``, which is about 220 runs of about 12 core-seconds each.
+       ``.ci/run`` prints the time of every stage.
+     - The stage times printed by CI on every landing, and a two-core timing run before the channel benches are enabled.
+     - not built yet
+   * - R7
+     - On SKY130 at ss_cold a PMOS pair with V_M = 0.25 V puts the tail node at 1.41 V.
+       This leaves 0.21 V at 1.62 V and nothing at 1.4 V, where the gate of Mgc would have to sit below vss.
+     - V_M tracks the VDSsat of T1 near 0.16 V, and T1 is widened until its VDSsat at 10 uA stays below V_M.
+       The pair sits in a well tied to its tail.
+       The 1.4 V case at ss_cold is expected to stay unmet and is run early.
+     - The compliance and memory benches at ss_cold, the stretch rows at 1.4 V and a crossing run at 1.4 V.
+     - not built yet
+   * - R8
+     - A trnoise current into the floating storage net integrates on Cs in hold and reaches 0.9 mV after 1 us and 2.9 mV after 10 us.
+       Against 64 uV of kT/C, the bench alone would fail the noise row.
+     - The kT/C source is multiplied by v(cp)/vdd, so it acts only while the copy loop is closed.
+     - The held variance of g1 at a read against gamma (1 + gm(Mg)/gm1) kT/Cs within 20 %, and the static case against ``.noise`` within 10 %.
+     - not built yet
+   * - R9
+     - The flicker noise of T1 is double-sampled like that of Mg and is referred to pd by about 1.1.
+       At 4 um2 it adds 85 to 115 uV that the budget left out, and the total is about 145 uV rather than 100 uV.
+     - T1 has an area floor of 36 um2 (about 30 uV), Cs is raised to 2 pF and a read integrates for a fixed 100 us.
+       The growth of 1/f noise up to 10 ms is characterised outside CI.
+     - The noise bench at 1 and 10 uA stored at every corner, and a ``.noise`` breakdown by device in the characterisation.
+     - not built yet
+   * - R10
+     - Reading the settling figure as the drain current of T1 needs a device probe, which fails on the extracted netlist because the devices are renumbered.
+       A measure that cannot run voids the whole run.
+     - Settling is read on net g1, with the band set by how far g1 moves for a 10 nA change of iset.
+     - The settle bench on the extracted channel at every corner.
+     - not built yet
+   * - R11
+     - On SG13G2 at 1.08 V with V_M = 0.2 V and T1 of W/L 1, x falls to 0.18 V at 1 uA and ff_hot, below V_M plus the VDSsat of T2.
+       A W/L of 0.25 lifts it to 0.29 V but puts x at 1.05 V at 10 uA, beyond the headroom of the transconductor, and no width of T1 serves both ends.
+     - V_M is lowered to about 0.08 V and T1 (6/6 um) runs in triode.
+       x then spans 0.19 to 0.68 V and the gate of T2 stays at or below 0.41 V.
+     - A copy-voltage sweep of the copier at 1 and 10 uA over the eleven corners, and the memory and compliance benches on the extracted channel.
+     - not built yet
+   * - R12
+     - With T1 in triode gds1 is about 100 uS at 10 uA, and 0.9 mV of V_N between copy and hold is then 100 nA.
+       A one-stage PMOS-pair gain stage has a gain of only 15 to 23 and tops out at 0.272 V at sf_hot, which is just what the gate of T2 needs.
+       V_N then moves 1.1 mV, the spread is 162 nA and compliance reads vdd.
+     - The gain stage has two stages (a PMOS pair followed by an NMOS common source, Miller compensated) and a gain of several hundred.
+       It holds V_N within 0.3 mV between copy and hold and is sized against sf_hot.
+     - The memory bench at sf_hot and every corner, a bench that prints the change of V_N between copy and hold, and the phase margin of the nested loops at the worst corner.
+     - not built yet
+   * - R13
+     - The noise of the gain stage reaches pd multiplied by gds1/gm(Mg), about 1.1, and 17.3 pA/rtHz of stage noise gives 362 uV at ss_hot against the 300 uV limit.
+       A check of g1 based on kT/C would still pass while the simulated g1 noise is 1249 uV.
+     - The budget gains a line for stage and V_M noise, with a stage white noise of about 45 nV/rtHz and V_M filtered by a MIM capacitor.
+       The g1 noise source is sized from a copy-phase ``.noise`` run and checked against it.
+     - The noise bench at every corner and a copy-phase ``.noise`` breakdown by device.
+     - not built yet
+   * - R14
+     - With V_M below VT1, squaring the ratio of D.48 gives a false lower bound of 2.1 uA at tt and 11.7 uA at ss_cold, while D.26 allows only 1.2 to 2.4 uA.
+       The equations would then call the range of the copier empty, and the 10 % comparison cannot hold at this design point.
+     - There is no lower bound where V_M is at or below VT1.
+       The Appendix D comparison of item 1 runs at a V_M where T1 saturates, and T1 on SG13G2 is sized with the triode law against a DC sweep.
+     - A unit test with V_M below VT, in which the bound is zero and not the squared ratio, and DC sweeps of item 1 at the stated V_M.
+     - not built yet
+   * - R15
+     - V_M has no generator.
+       A V_M that falls by 35 % at the hot corners lifts x at 10 uA to 0.90 V, above 0.78 V, and the spread to 110 to 150 nA.
+     - An NMOS in triode (about 0.5/16 um, gate at vdd) carrying the 1 uA of ibias gives 0.069 to 0.154 V, rising with temperature, and the spread then stays at or below 24 nA.
+       V_M moved by 35 % in either direction is added to the crossings.
+     - Crossing runs with V_M at 0.65 and 1.35 times its value.
+     - not built yet
+   * - R16
+     - At 1 uA and ff_hot, x minus V_N is 0.11 V against a VDSsat of T2 of 0.13 V.
+       T2 is then in triode during that copy, and its gate moves 0.5 to 1.2 mV (input-referred) between copy and hold.
+     - The gain of the two-stage gain stage adopted for R12 keeps V_N in place, and T2 may be lengthened slightly.
+     - The memory bench at 1 uA and ff_hot.
+     - not built yet
+
+The equations D.26 and D.48 are those of Large-Area Photosensing in CMOS, Appendix D.
+
+Second review of the plan
+-------------------------
+
+A later review read the plan and the specification without simulating and found one case that no row above catches.
+Compliance and memory are both measured at zero output current.
+With no photocurrent, Mg and the copier cancel and the output switch Srd carries almost nothing, so an Srd that never closes still gives 0 nA of memory error and 0 V of headroom.
+
+On SKY130 at ss_cold and 1.62 V, with out at 1.02 V and 10 uA of signal, the NMOS of Srd has 0.60 V of VGS where about 0.66 V is needed for 1 uA before body effect.
+Its PMOS (8/1) needs x near 1.32 V to pass 10 uA, which is above the 1.25 V at which Mg and Mgc leave saturation.
+The output current collapses while compliance passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 30 27 10
+
+   * - id
+     - case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - An output path that cannot deliver the signal passes compliance and memory, because both are measured at zero output current.
+     - The compliance sweep of the channel is repeated after pd has been integrated to a 10 uA output and the photocurrent has been stopped.
+       The larger of the two headrooms is reported, and the figure is vdd when the current at vdd/2 is not within 100 nA of 10 uA.
+     - The compliance bench of the channel, pending row cells:channel:compliance_under_signal.
+     - not built yet, listed in ``signoff/pending``
+
+The deleted_dummy_switch fault is not a finding of either review.
+It is a ``[[fault]]`` entry of ``signoff/sky130.toml`` and ``signoff/sg13g2.toml``.

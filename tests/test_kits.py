@@ -1,0 +1,71 @@
+import pytest
+
+from centroidcells.kits import KitError, SizeError, load_kit
+from centroidcells.layout import sample_switch
+from centroidcells.layout.magic import make_devices
+
+
+def test_unknown_kit_raises():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        load_kit("nokit")
+
+
+def test_kit_files_found(kit):
+    assert kit.magic_rc.is_file()
+    assert kit.models.is_file()
+
+
+def test_missing_rcfile_and_models_fail(tmp_path):
+    kit = load_kit("sky130", pdk_root=str(tmp_path))
+    with pytest.raises(KitError, match="magic_rc file .* not found"):
+        kit.magic_rc
+    with pytest.raises(KitError, match="models file .* not found"):
+        kit.models
+
+
+def test_generator_stops_without_rcfile(tmp_path):
+    kit = load_kit("sg13g2", pdk_root=str(tmp_path / "nowhere"))
+    with pytest.raises(KitError, match="not found"):
+        sample_switch.generate(kit, tmp_path / "x.gds", tmp_path / "run")
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_missing_cell_sizes_raise(kit):
+    with pytest.raises(KitError, match="no sizes for cell nocell"):
+        kit.cell("nocell")
+
+
+def test_dummy_is_half_the_switch(kit):
+    main, dummy = sample_switch.sizes(kit)
+    assert dummy["w"] * 2 == pytest.approx(main["w"], abs=1e-12)
+    assert dummy["l"] == main["l"]
+    assert main["l"] == kit.device("nmos").lmin
+
+
+def _with_switch(kit, w, l):
+    kit.data["cells"]["sample_switch"] = {"w": w, "l": l}
+    return kit
+
+
+def test_dummy_just_under_minimum_width_raises(kit):
+    wmin = kit.device("nmos").wmin
+    sample_switch.sizes(_with_switch(kit, 2 * wmin, kit.device("nmos").lmin))
+    with pytest.raises(SizeError, match="dummy switch: W"):
+        sample_switch.sizes(_with_switch(kit, kit.snap(2 * wmin - 2 * kit.grid), kit.device("nmos").lmin))
+
+
+def test_length_just_under_minimum_raises(kit):
+    lmin = kit.device("nmos").lmin
+    with pytest.raises(SizeError, match="main switch: L"):
+        sample_switch.sizes(_with_switch(kit, 1.0, kit.snap(lmin - kit.grid)))
+
+
+def test_width_off_the_half_grid_raises(kit):
+    with pytest.raises(ValueError, match="no half"):
+        sample_switch.sizes(_with_switch(kit, 1.0 + kit.grid, kit.device("nmos").lmin))
+
+
+def test_device_generator_refuses_small_sizes(kit, tmp_path):
+    nmos = kit.device("nmos")
+    with pytest.raises(SizeError):
+        make_devices(kit, {"small": (nmos, {"w": nmos.wmin - kit.grid, "l": nmos.lmin})}, tmp_path)

@@ -1,0 +1,42 @@
+import klayout.db as db
+import pytest
+
+from centroidcells.layout import sample_switch
+
+PORTS = {"g1", "x", "cp", "cpb", "vss"}
+
+
+def top_labels(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    assert [cell.name for cell in tops] == ["sample_switch"]
+    top = tops[0]
+    text_layer = layout.find_layer(*kit.data["gds"]["metal1_label"])
+    metal_layer = layout.find_layer(*kit.data["gds"]["metal1"])
+    assert text_layer is not None and metal_layer is not None
+    metal = db.Region(top.shapes(metal_layer))
+    labels = {}
+    for shape in top.shapes(text_layer).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            on_metal = not (metal & db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+            labels[shape.text_string] = on_metal
+    return labels, layout, top
+
+
+def test_layout_carries_every_port_on_metal(kit, tmp_path, needs_magic):
+    gds = tmp_path / "sample_switch.gds"
+    sample_switch.generate(kit, gds, tmp_path / "run")
+    labels, layout, top = top_labels(gds, kit)
+    assert set(labels) == PORTS
+    assert all(labels.values()), labels
+    children = sorted(layout.cell(i).name for i in top.each_child_cell())
+    assert children == ["sample_switch_dummy", "sample_switch_main"]
+    assert sum(1 for _ in top.each_inst()) == 3
+
+
+def test_layout_fails_on_a_broken_kit_layer(kit, tmp_path, needs_magic):
+    kit.data["rings"]["psub"]["layers"][0][0] = "nolayer"
+    with pytest.raises(Exception, match="magic failed"):
+        sample_switch.generate(kit, tmp_path / "bad.gds", tmp_path / "run")

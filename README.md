@@ -1,0 +1,31 @@
+# centroidcells
+
+centroidcells is a Python library of analog layout primitives for the SKY130 and IHP SG13G2 process kits. Every cell has a Jinja2 netlist template and a Python generator that writes Magic Tcl, and both read the cell's sizes from the kit data, so the schematic and the layout come from one source. The library is proved by one photodiode readout channel with a current-mode transintegrator and current-mode double sampling, laid out whole on both kits.
+
+The first cell is `sample_switch`, the copier's sample switch with a half-size dummy on each side (doc/sample_switch.rst). The mirrors, the matched pair, the regulated-cascode copier and the channel follow. Cells, faults and figures that are not built or not met yet are listed in `signoff/pending`.
+
+## Commands
+
+```
+make        # build every layout and netlist of both kits from source and run signoff on both
+make test   # the tests, then signoff on both kits, as CI runs them
+```
+
+`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. The Python environment needs the package and its test extra (`pip install -e ".[test]"`), which `.ci/run` installs in `.venv`.
+
+## Tools
+
+The project needs Magic 8.3, netgen, KLayout, ngspice 45 and both kits under `PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, each with its reason, and no release is cut while that list holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
+
+The locked specification (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml`) is copied from the shared lock by `make lock` and is never edited here.
+
+## Layout
+
+| path | content |
+|---|---|
+| centroidcells/kits/ | kit data: device names, Magic rcfile, model files, layers, rules and the sizes of every cell |
+| centroidcells/templates/ | one Jinja2 netlist template a cell |
+| centroidcells/layout/ | one generator a cell, the shared Magic Tcl writer and the guard ring |
+| signoff/ | signoff configurations, locked limits and the pending list |
+| doc/ | reference pages and the design review table |
+| tests/ | pytest, with tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere) and tests/faults/ (planted faults) |
