@@ -2,12 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist
+from . import benches, netlist
 from .kits import KITS, KitError, SizeError, load_kit
 from .layout import GENERATORS
 from .layout.magic import MagicError
 
 CELLS = tuple(GENERATORS)
+BENCHES = ("switch",)
 
 
 def build(kit_name, cells, root):
@@ -22,6 +23,9 @@ def build(kit_name, cells, root):
         if not gds.is_file():
             raise MagicError(f"{gds} was not written")
         print(f"{kit.name} {cell}: {net} {gds}")
+    for bench in BENCHES:
+        deck = benches.write(kit, bench, root / "benches" / f"{bench}.sp")
+        print(f"{kit.name} bench {bench}: {deck}")
 
 
 def main(argv=None):
