@@ -1,11 +1,13 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
+
+from .tools import run_tool
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NGSPICE_TIMEOUT = 900
+NGSPICE_ERRORS = re.compile(r"\berror\b|failed|could not find|no such", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -13,9 +15,7 @@ class SimulationError(RuntimeError):
 
 
 def model_lines(kit, corner="tt"):
-    if kit.name == "sky130":
-        return [f".lib {kit.models} {corner}"]
-    return [f".lib {kit.models.name} mos_{corner}"]
+    return [kit.data["model_line"].format(path=kit.models, name=kit.models.name, corner=corner)]
 
 
 def run_deck(kit, text, folder, name="deck"):
@@ -28,21 +28,8 @@ def run_deck(kit, text, folder, name="deck"):
     if kit.spiceinit is not None:
         shutil.copy(kit.spiceinit, folder / ".spiceinit")
         environment.update(PDK="ihp-sg13g2", PDK_ROOT=kit.pdk_root)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT,
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish {deck} within {NGSPICE_TIMEOUT} s") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|failed|could not find|no such", line, re.IGNORECASE)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}):\n" + "\n".join(bad[:10]))
-    return output
+    return run_tool(["ngspice", "-b", deck.name], folder, f"{name}.out", SimulationError,
+                    NGSPICE_ERRORS, NGSPICE_TIMEOUT, environment)
 
 
 def figures(output, names):

@@ -37,7 +37,7 @@ The repository holds only the sample_switch cell with its DRC, LVS and PEX signo
      - Mg is a PMOS, so the output current divided by the change of pd is negative.
        A negative figure defeats a row that has only a maximum, and sigma over mean turns negative.
      - gain_us is the output current over the drop of pd, which is positive.
-     - The gain bench, compared once by hand with gm of Mg from an ``.op`` run for sign and magnitude.
+     - The gain bench, compared once with a hand calculation from gm of Mg in an ``.op`` run, for sign and magnitude.
      - not built yet
    * - R4
      - The current of a single transistor keeps rising through channel-length modulation, and the point within 1 % of the current at the top of the sweep lands near the top itself.

@@ -74,7 +74,7 @@ def test_bad_layer_fails_the_run(kit, tmp_path, needs_magic):
     script = Script(kit)
     script.start("broken")
     script.paint("nolayer", Rect(0, 0, 1, 1))
-    with pytest.raises(MagicError, match="magic failed on broken"):
+    with pytest.raises(MagicError, match="magic failed"):
         run_magic(kit, script.text(), tmp_path, "broken")
 
 

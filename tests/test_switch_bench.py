@@ -56,3 +56,29 @@ def test_figures_parse_and_fail():
 def test_broken_deck_fails(kit, tmp_path):
     with pytest.raises(SimulationError):
         run_deck(kit, "* broken\nXbad a b nosuchmodel\n.control\nop\nquit\n.endc\n.end\n", tmp_path)
+
+
+# stand-ins for the cell with a known dependence on x, to test how the bench picks its worst value
+RISING = """.subckt sample_switch g1 x cp cpb vss
+Bron g1 x i = (v(g1) - v(x)) / (1k * (1 + 10 * v(x))) * v(cp) / {vdd}
+Bkick g1 vss i = -ddt(v(cpb)) * 1f * v(x)
+.ends
+"""
+FALLING = """.subckt sample_switch g1 x cp cpb vss
+Bron g1 x i = (v(g1) - v(x)) / (1k * (11 - 10 * v(x))) * v(cp) / {vdd}
+Bkick g1 vss i = -ddt(v(cpb)) * 1f * (1 - v(x))
+.ends
+"""
+
+
+@pytest.mark.parametrize("stand_in, rising", [(RISING, True), (FALLING, False)])
+def test_bench_reports_the_worst_end_in_both_orders(kit, tmp_path, stand_in, rising):
+    low, high = kit.cell("sample_switch")["copy_range"]
+    body = benches.render(kit, "switch")
+    deck = f"* stand-in\n.param vdd={VDD[kit.name]}\n" + stand_in + body.split("\n", 1)[1]
+    found = figures(run_deck(kit, deck, tmp_path), ["ron_kohm", "pedestal_uv"])
+    worst = high if rising else low
+    ron = 1 + 10 * worst if rising else 11 - 10 * worst
+    kick = (worst if rising else 1 - worst) * 1e-15 * VDD[kit.name] / HOLD_CAP * 1e6
+    assert found["ron_kohm"] == pytest.approx(ron, rel=1e-3)
+    assert found["pedestal_uv"] == pytest.approx(kick, rel=0.05)

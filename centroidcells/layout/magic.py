@@ -1,8 +1,8 @@
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..tools import run_tool
 from .geometry import Rect, merge_touching
 
 # Magic reports most command errors on its output and carries on, so the log is read as well
@@ -31,20 +31,7 @@ def run_magic(kit, body, folder, name):
         f"quit -noprompt\n"
     )
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc), wrapper.name]
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise MagicError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"magic did not finish {name} within {MAGIC_TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if LOG_ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        tail = "\n".join(bad or log.splitlines()[-20:])
-        raise MagicError(f"magic failed on {name} (exit {done.returncode}), see {folder}/{name}.log:\n{tail}")
-    return log
+    return run_tool(command, folder, f"{name}.log", MagicError, LOG_ERRORS, MAGIC_TIMEOUT)
 
 
 def read_mag(path, unit_um):
