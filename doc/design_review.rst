@@ -8,7 +8,7 @@ Findings of the plan review
 ---------------------------
 
 Rows R1 to R10 come from the review of the plan, and rows R11 to R16 from the further review of the SG13G2 copier change.
-The repository holds only the sample_switch cell with its DRC, LVS and PEX signoff, so none of the tests and runs below exists yet.
+The repository holds only the sample_switch cell with its signoff, so of the tests and runs below only the stage times of R6 exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ The repository holds only the sample_switch cell with its DRC, LVS and PEX signo
      - Each kit gets 45 core-minutes, timed under ``taskset -c 0,1``, which is about 220 runs of about 12 core-seconds each.
        ``.ci/run`` prints the time of every stage.
      - The stage times printed by CI on every landing, and a two-core timing run before the channel benches are enabled.
-     - not built yet
+     - in part: ``.ci/run`` prints the stage times, and the channel benches are not built yet
    * - R7
      - On SKY130 at ss_cold a PMOS pair with V_M = 0.25 V puts the tail node at 1.41 V.
        This leaves 0.21 V at 1.62 V and nothing at 1.4 V, where the gate of Mgc would have to sit below vss.

@@ -18,7 +18,7 @@ def devices(text):
 
 
 @pytest.mark.parametrize("name, model, unit, w, l", [
-    ("sky130", "sky130_fd_pr__nfet_01v8", "", 1.0, 0.15),
+    ("sky130", "sky130_fd_pr__nfet_01v8", "", 1.5, 0.15),
     ("sg13g2", "sg13_lv_nmos", "u", 1.0, 0.13),
 ])
 def test_sample_switch_netlist(name, model, unit, w, l):
