@@ -157,5 +157,84 @@ The output current collapses while compliance passes.
      - The compliance bench of the channel, pending row cells:channel:compliance_under_signal.
      - not built yet, listed in ``signoff/pending``
 
-The deleted_dummy_switch fault is not a finding of either review.
+Sample switch on SG13G2
+-----------------------
+
+The switch bench of the first cell (doc/sample_switch.rst) found the NMOS sample switch unable to close at the top of the copy range on SG13G2.
+At 1.08 V its gate drive at ``x`` = 0.68 V is below threshold, and ``signoff run signoff/sg13g2.toml`` on commit b578d46 reports 78 kohm to 87 Mohm over the corners against the own stretch bound of 72 kohm.
+A transmission gate was proposed and reviewed once, by one reviewer working concrete cases with small ngspice runs (real T1, T2, Mg and switches with an ideal gain stage of gain 3000, Cs, Srd and 30 fF on ``x``).
+The rows below are that review's findings in the project's words, and their figures are the reviewer's runs unless marked as estimates.
+Its verdict was to build the transmission gate on SG13G2 only, keep SKY130 NMOS-only at 1.5 um (which is now built), and not sign off the SG13G2 copier before D7 is solved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 30 27 10
+
+   * - id
+     - case
+     - fix
+     - covered by
+     - status
+   * - D1
+     - The copy range at each corner is narrower than the span over all corners, so 87 Mohm at ss_cold does not occur, because ``x`` stays at or below 0.56 V there.
+       The real worst for the 1/0.13 um NMOS is 3.7 Mohm at ss_hot (``x`` = 0.71 V), where a step from 1 to 10 uA takes 3.3 us to settle and is still 697 nA short after the 1 us copy phase.
+     - A transmission gate on SG13G2: NMOS 2/0.13 um and PMOS 4/0.13 um, each with half-size dummies of its own type, the PMOS in an n-well tied to ``vdd`` with an n-tap ring.
+     - The switch bench and the copier's memory bench, every corner.
+     - not built yet, listed in ``signoff/pending``
+   * - D2
+     - At ss_cold on SG13G2 the two halves leave a valley, not a dead zone: at ``x`` = 0.55 V the 1 um NMOS and the 1 um PMOS are about 367 kohm each.
+       The 2/4 um gate gives 48.6 kohm there (172 kohm at 1.0 V) and settles like an ideal switch (295 against 301 ns at ss_cold, 668 against 662 ns at ss_hot).
+     - none, the case confirms the sizes
+     - The switch bench on the transmission gate.
+     - not built yet
+   * - D3
+     - On SKY130 at 1.62 V the PMOS adds nothing, because the NMOS and PMOS curves cross at 0.8 V (477 kohm each), above the 0.69 V top of the copy range.
+       At 1.4 V the crossing falls inside the range and a 2/4 um gate still reaches 1.5 Mohm at ss_cold.
+     - SKY130 keeps the NMOS switch, widened to 1.5 um (14.7 kohm worst at fs_cold in the review, 12.1 kohm in the switch bench).
+     - The switch bench, ``signoff run signoff/sky130.toml``.
+     - built (commit b578d46)
+   * - D4
+     - A skew between ``cp`` and ``cpb`` breaks the charge cancellation of a transmission gate, because once one half is off the other half joins ``g1`` to ``x`` again.
+       The 2/4 um gate spreads the stored current by 3.5 nA at 50 ps of skew and by 40 nA at 1 ns, while the NMOS switch stays under 6 nA even at 1 ns.
+     - At most 50 ps of skew between ``cp`` and ``cpb`` at the cell, and benches that drive both edges at the same instant, with no gap between them.
+     - The copier and channel benches.
+     - not built yet, listed in ``signoff/pending``
+   * - D5
+     - No budget line covers leakage into ``g1`` during hold.
+       On SG13G2 at ff_hot with ``g1`` at 0.19 V it is 14 pA with the 1 um NMOS and 85 pA with the 2/4 um gate, mostly gate tunnelling from the clock lines and PMOS junction leakage, which is a spread of about 10 and 45 nA over 100 us (estimate from DC runs).
+     - A droop line in the error budget.
+     - The copier's memory bench at 100 us hold, every corner.
+     - not built yet, listed in ``signoff/pending``
+   * - D6
+     - Charge injection above that of an ideal switch, with no skew, is at most 1.3 nA for the SG13G2 gate over five corners, and 4.0 nA (1.5 um) or 7.4 nA (2 um) for the SKY130 NMOS at ff_hot.
+     - none, the case confirms the sizes
+     - The copier's memory bench.
+     - not built yet
+   * - D7
+     - T1 of 6/6 um on SG13G2 (2.24 nm oxide) draws 190 pA of gate current at tt and 1.7 nA at ff_hot.
+       In a 100 us hold the memory spread is then 256 nA at tt and 1333 nA at ff_hot with any switch, against the 100 nA limit.
+     - An architecture change to T1, which must be reviewed before the copier is built.
+     - The copier's memory bench at every corner.
+     - open, listed in ``signoff/pending``
+   * - D8
+     - The kT/Cs noise is about 50 uV at 85 C whatever the on-resistance, and the PMOS junctions add about 2 fF to the 2 pF (estimate).
+     - The copy-phase ``.noise`` run that sizes the ``g1`` noise source is run again with the transmission gate.
+     - The noise bench.
+     - not built yet
+   * - D9
+     - None of the four dummies has drain, gate and source on one net, so LVS compares each one and a deleted dummy fails LVS on either kit.
+       The PMOS body must extract to ``vdd`` through the n-tap ring.
+     - The deleted_dummy_switch patch removes a dummy that exists on both kits, and the port list is derived per kit.
+     - The deleted_dummy_switch fault on both kits.
+     - built for the NMOS switch
+   * - D10
+     - An 8/0.13 um NMOS alone settles at 1.08 V but not at 1.0 V (1332 ns, 84 nA short), a lower copy voltage is ruled out by R11 and R16, and a bootstrapped gate would put about 1.77 V across 2.24 nm of oxide (estimate).
+     - The transmission gate is kept as the better choice.
+     - none
+     - closed
+
+The review also proposed bounding the on-resistance by Ron times the largest gm of T1 at 3.5 at every corner, over that corner's own copy range plus 20 mV, which gives 64 kohm on SG13G2 and 15.5 kohm on SKY130.
+The own stretch row keeps the simpler 72 kohm bound until the copier bench can compare both.
+
+The deleted_dummy_switch fault is not a finding of any review.
 It is a ``[[fault]]`` entry of ``signoff/sky130.toml`` and ``signoff/sg13g2.toml``.

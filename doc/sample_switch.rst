@@ -3,6 +3,7 @@ sample_switch
 
 The sample switch joins the gate of the copier's storage transistor T1 (net ``g1``, with the 2 pF storage capacitor) to the copier input ``x`` while ``cp`` is high.
 It is an NMOS switch at the kit's minimum length with a dummy on each side.
+On SG13G2 this switch cannot serve the copier at the top of the copy range, and a transmission gate has been proposed in its place (doc/design_review.rst, D1).
 Each dummy has exactly half the switch's width, its drain and source tied together (one dummy on ``g1``, one on ``x``) and its gate on ``cpb``.
 When ``cp`` falls and ``cpb`` rises, each dummy takes up the half of the channel charge and the overlap charge that the switch releases on its side.
 
@@ -50,8 +51,8 @@ Sizes are read from ``centroidcells/kits/KIT.toml`` by both the netlist template
      - each dummy W/L (um)
    * - sky130
      - sky130_fd_pr__nfet_01v8
-     - 1.0 / 0.15
-     - 0.5 / 0.15
+     - 1.5 / 0.15
+     - 0.75 / 0.15
    * - sg13g2
      - sg13_lv_nmos
      - 1.0 / 0.13
@@ -60,10 +61,10 @@ Sizes are read from ``centroidcells/kits/KIT.toml`` by both the netlist template
 Figures
 -------
 
-The figures below come from ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on commit 83e158e, on the extracted cell at the eleven locked corners at minimum supply (1.62 V and 1.08 V).
+The figures below come from ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on commit b578d46, on the extracted cell at the eleven locked corners at minimum supply (1.62 V and 1.08 V).
 The switch bench (``benches/switch.sp.j2``) measures the on-resistance with ``g1`` held 1 mV above ``x`` at five points of the copy range of ``x`` and reports the largest.
 It also lets ``cp`` fall and ``cpb`` rise in 2 ns with 2 pF on ``g1`` and ``x`` held at either end of the copy range, and reports the larger step of ``g1`` (the pedestal).
-The copy range is the span of the gate voltage of T1 over the corners, 0.43 to 0.69 V on SKY130 and 0.19 to 0.68 V on SG13G2.
+The copy range is the span of the gate voltage of T1 over all corners, 0.43 to 0.69 V on SKY130 and 0.19 to 0.68 V on SG13G2, and the bench applies the whole span at every corner, which is pessimistic at a corner whose own range is narrower.
 
 .. list-table::
    :header-rows: 1
@@ -75,29 +76,30 @@ The copy range is the span of the gate voltage of T1 over the corners, 0.43 to 0
      - pass
      - pass
    * - area (um2)
-     - 27.97
+     - 30.46
      - 27.14
    * - wiring capacitance (fF)
-     - 1.68
+     - 1.89
      - 1.29
    * - on-resistance, worst corner (kohm)
-     - 28.9 (fs_cold)
+     - 12.1 (fs_cold)
      - 87 448 (ss_cold)
    * - on-resistance, best corner (kohm)
-     - 4.45
+     - 2.77 (sf_hot)
      - 77.9 (ff_hot)
    * - pedestal on 2 pF, over the corners (uV)
-     - 70 to 88
+     - 70 to 89
      - 55 to 58
 
 The own stretch row ``switch_on_resistance`` bounds the on-resistance at 72 kohm, the value at which the switch and 2 pF alone settle to 0.1 % within the 1000 ns of the specification's settling row.
 SKY130 meets it at every corner.
-SG13G2 misses it at every corner, because at 1.08 V the NMOS switch has almost no gate drive when ``x`` sits at the top of its copy range.
+SG13G2 misses it at every corner, because at 1.08 V the NMOS switch has almost no gate drive when ``x`` sits at the top of the copy range.
+The 87 Mohm at ss_cold is an upper bound, since ``x`` does not reach 0.68 V at that corner, but the review of the switch found 3.7 Mohm at ss_hot, where its test circuit put ``x`` at 0.71 V.
 This is listed in ``signoff/pending`` and in doc/design_review.rst (D1), where a transmission gate is proposed.
 
 The on-resistance is cross-checked by ``tests/test_switch_bench.py``, which takes the pole of the closed switch with 2 pF from an AC run of the schematic at the typical corner and compares the resistance it implies with the bench's figure (within 10 %).
 
-On the schematic (``signoff sim signoff/KIT.toml switch --corner tt --schematic``) the pedestal is 1.5 uV on SKY130 and 4.2 uV on SG13G2, so the extracted pedestal is set by wiring capacitance.
-In the extracted netlists of the same signoff runs, the largest coupling to ``g1`` is from ``cpb`` (0.12 fF on SKY130 and 0.11 fF on SG13G2 against 0.023 fF and 0.008 fF from ``cp``), and ``cpb`` rises by the full supply.
-Most of it comes from the gate pad and riser of the dummy on ``g1``, which sit beside its two ``g1`` contacts. Moving the ``cpb`` bar 1 um further down, in a trial extraction on SKY130 that was not kept, lowered it only from 0.119 fF to 0.087 fF.
+On the schematic (``signoff sim signoff/KIT.toml switch --corner tt --schematic``) the pedestal is 5.7 uV on SKY130 and 4.2 uV on SG13G2, so the extracted pedestal is set by wiring capacitance.
+In the extracted netlists of the same signoff runs, the largest coupling to ``g1`` is from ``cpb`` (0.13 fF on SKY130 and 0.11 fF on SG13G2 against 0.030 fF and 0.008 fF from ``cp``), and ``cpb`` rises by the full supply.
+Most of it comes from the gate pad and riser of the dummy on ``g1``, which sit beside its two ``g1`` contacts. Moving the ``cpb`` bar 1 um further down, in a trial extraction of the 1 um SKY130 switch that was not kept, lowered it only from 0.119 fF to 0.087 fF.
 The copier's charge injection budget (10 nA on SKY130, 15 nA on SG13G2 over 1 to 10 uA stored) must therefore be checked with the extracted switch.
