@@ -1,25 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from centroidcells.layout.geometry import Rect, annulus, bounding, merge_touching
 from centroidcells.layout.magic import MagicError, Script, device_from_mag, read_mag, run_magic
 
-DEVICE_MAG = """magic
-tech sky130A
-magscale 1 2
-<< checkpaint >>
-rect -500 -500 500 500
-<< ndiff >>
-rect -73 -100 73 100
-<< polycont >>
-rect -17 138 17 172
-<< metal1 >>
-rect -29 132 29 178
-rect -67 -100 -21 100
-rect 21 -100 67 100
-<< viali >>
-rect -61 -88 -27 88
-<< end >>
-"""
+CASES = Path(__file__).parent / "cases"
 
 
 def test_touching_groups_in_both_orders():
@@ -41,8 +27,7 @@ def test_inverted_rect_raises():
 
 
 def test_device_terminals_from_mag(tmp_path, kit):
-    path = tmp_path / "dev.mag"
-    path.write_text(DEVICE_MAG)
+    path = CASES / "nfet_top_pad.mag"
     kit.layers["metal1_types"] = ["metal1", "viali"]
     device = device_from_mag(path, kit, "dev")
     assert len(device.gates) == 1

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -59,23 +60,14 @@ def test_broken_deck_fails(kit, tmp_path):
 
 
 # stand-ins for the cell with a known dependence on x, to test how the bench picks its worst value
-RISING = """.subckt sample_switch g1 x cp cpb vss
-Bron g1 x i = (v(g1) - v(x)) / (1k * (1 + 10 * v(x))) * v(cp) / {vdd}
-Bkick g1 vss i = -ddt(v(cpb)) * 1f * v(x)
-.ends
-"""
-FALLING = """.subckt sample_switch g1 x cp cpb vss
-Bron g1 x i = (v(g1) - v(x)) / (1k * (11 - 10 * v(x))) * v(cp) / {vdd}
-Bkick g1 vss i = -ddt(v(cpb)) * 1f * (1 - v(x))
-.ends
-"""
+CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("stand_in, rising", [(RISING, True), (FALLING, False)])
+@pytest.mark.parametrize("stand_in, rising", [("switch_rising.spice", True), ("switch_falling.spice", False)])
 def test_bench_reports_the_worst_end_in_both_orders(kit, tmp_path, stand_in, rising):
     low, high = kit.cell("sample_switch")["copy_range"]
     body = benches.render(kit, "switch")
-    deck = f"* stand-in\n.param vdd={VDD[kit.name]}\n" + stand_in + body.split("\n", 1)[1]
+    deck = f"* stand-in\n.param vdd={VDD[kit.name]}\n" + (CASES / stand_in).read_text() + body.split("\n", 1)[1]
     found = figures(run_deck(kit, deck, tmp_path), ["ron_kohm", "pedestal_uv"])
     worst = high if rising else low
     ron = 1 + 10 * worst if rising else 11 - 10 * worst
