@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import benches, netlist
-from .kits import KITS, KitError, SizeError, load_kit
+from .kits import KITS, KitError, load_kit
 from .layout import GENERATORS
 from .layout.magic import MagicError
 
@@ -38,7 +38,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.kit, args.cell or CELLS, args.root)
-    except (KitError, SizeError, MagicError) as error:
+    except (KitError, ValueError, MagicError) as error:
         print(f"centroidcells: {error}", file=sys.stderr)
         return 1
     return 0

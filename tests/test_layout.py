@@ -40,3 +40,26 @@ def test_layout_fails_on_a_broken_kit_layer(kit, tmp_path, needs_magic):
     kit.data["rings"]["psub"]["layers"][0][0] = "nolayer"
     with pytest.raises(Exception, match="magic failed"):
         sample_switch.generate(kit, tmp_path / "bad.gds", tmp_path / "run")
+
+
+def test_device_with_unexpected_contacts_fails(kit, tmp_path, needs_magic, monkeypatch):
+    from centroidcells.layout import magic
+
+    real = magic.make_devices
+
+    def split(*args):
+        cells = real(*args)
+        for cell in cells.values():
+            cell.terminals = cell.terminals[:1]
+        return cells
+
+    monkeypatch.setattr(sample_switch, "make_devices", split)
+    with pytest.raises(magic.MagicError, match="expects 2 and 1"):
+        sample_switch.generate(kit, tmp_path / "bad.gds", tmp_path / "run")
+
+
+def test_cli_reports_an_unknown_kit(capsys):
+    from centroidcells.cli import main
+
+    assert main(["build", "--kit", "nokit", "--root", "unused"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

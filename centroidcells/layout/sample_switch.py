@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from .geometry import Rect, bounding
-from .magic import Script, make_devices, run_magic
+from .magic import MagicError, Script, make_devices, run_magic
 from .ring import draw_ring
 
 CELL = "sample_switch"
@@ -28,6 +28,10 @@ def generate(kit, gds, folder):
         f"{CELL}_dummy": (nmos, dict(dummy_size, nf=1, topc=0, botc=1)),
     }, folder)
     main, dummy = cells[f"{CELL}_main"], cells[f"{CELL}_dummy"]
+    for cell in (main, dummy):
+        if len(cell.terminals) != 2 or len(cell.gates) != 1:
+            raise MagicError(f"{kit.name}: {cell.name} has {len(cell.terminals)} diffusion contacts and "
+                             f"{len(cell.gates)} gate pads, where the generator expects 2 and 1")
 
     metal = kit.layers["metal1"]
     wire = kit.rules["wire_width"]
