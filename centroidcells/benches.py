@@ -1,8 +1,10 @@
 from pathlib import Path
 
-import jinja2
-
 from .layout import sample_switch
+from .netlist import environment
+
+# bench templates sit beside the package, so a patched copy of the project renders its own
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 def context(kit, bench):
@@ -24,15 +26,12 @@ def context(kit, bench):
     raise KeyError(f"no bench context for {bench}")
 
 
-def render(kit, bench, root="."):
-    templates = Path(root) / "benches"
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(templates),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{bench}.sp.j2").render(**context(kit, bench))
+def render(kit, bench):
+    return environment(BENCHES).get_template(f"{bench}.sp.j2").render(**context(kit, bench))
 
 
-def write(kit, bench, path, root="."):
+def write(kit, bench, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(kit, bench, root))
+    path.write_text(render(kit, bench))
     return path

@@ -7,9 +7,9 @@ from .layout import sample_switch
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-def environment():
+def environment(folder=TEMPLATES):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

@@ -27,7 +27,7 @@ def run_deck(kit, text, folder, name="deck"):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if kit.spiceinit is not None:
         shutil.copy(kit.spiceinit, folder / ".spiceinit")
-        environment.update(PDK="ihp-sg13g2", PDK_ROOT=kit.pdk_root)
+        environment.update(kit.data.get("spice_environment", {}), PDK_ROOT=kit.pdk_root)
     return run_tool(["ngspice", "-b", deck.name], folder, f"{name}.out", SimulationError,
                     NGSPICE_ERRORS, NGSPICE_TIMEOUT, environment)
 

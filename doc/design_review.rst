@@ -163,7 +163,8 @@ Sample switch on SG13G2
 The switch bench of the first cell (doc/sample_switch.rst) found the NMOS sample switch unable to close at the top of the copy range on SG13G2.
 At 1.08 V its gate drive at ``x`` = 0.68 V is below threshold, and ``signoff run signoff/sg13g2.toml`` on commit b578d46 reports 78 kohm to 87 Mohm over the corners against the own stretch bound of 72 kohm.
 A transmission gate was proposed and reviewed once, by one reviewer working concrete cases with small ngspice runs (real T1, T2, Mg and switches with an ideal gain stage of gain 3000, Cs, Srd and 30 fF on ``x``).
-The rows below are that review's findings in the project's words, and their figures are the reviewer's runs unless marked as estimates.
+The rows below are that review's findings in the project's words, and their figures come from the review's runs unless marked as estimates.
+Those runs were made outside the repository and their decks were not kept, so these figures stand as the review's record until the switch bench on the transmission gate and the copier benches repeat them.
 Its verdict was to build the transmission gate on SG13G2 only, keep SKY130 NMOS-only at 1.5 um (which is now built), and not sign off the SG13G2 copier before D7 is solved.
 
 .. list-table::

@@ -63,3 +63,18 @@ def test_cli_reports_an_unknown_kit(capsys):
 
     assert main(["build", "--kit", "nokit", "--root", "unused"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_bars_closer_than_metal_space_fail(kit, tmp_path, needs_magic):
+    from centroidcells.layout.magic import make_devices
+
+    main_size, _ = sample_switch.sizes(kit)
+    nmos = kit.device("nmos")
+    probe = make_devices(kit, {"probe": (nmos, dict(main_size, nf=1, topc=1, botc=0))}, tmp_path / "probe")["probe"]
+    gap = round(probe.terminals[1].x1 - probe.terminals[0].x2, 3)
+
+    kit.rules["metal1_space"] = gap
+    sample_switch.generate(kit, tmp_path / "at.gds", tmp_path / "at")
+    kit.rules["metal1_space"] = gap + kit.grid
+    with pytest.raises(ValueError, match="bars are"):
+        sample_switch.generate(kit, tmp_path / "past.gds", tmp_path / "past")
