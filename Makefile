@@ -1,18 +1,29 @@
 SHELL := /bin/bash
 KITS := sky130 sg13g2
-PYTHON ?= python3
+VENV := .venv
 BUILD := build
+
+# the project's own environment comes first, so signoff's fault commands find it too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= python3
 
 # the package is taken from this tree, so a patched copy builds its own generators
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build $(addprefix build-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest lock pending clean
+.PHONY: all venv build $(addprefix build-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom lock pending clean
 
 all: signoff
 
+# reuses any python that already has the package's imports, and makes .venv otherwise
+venv:
+	@$(PYTHON) -c 'import jinja2, numpy, scipy, spicelib, klayout.db, pytest' 2>/dev/null || { \
+	    base=$$(PATH=$${PATH#$(CURDIR)/$(VENV)/bin:} command -v python3) && \
+	    "$$base" -m venv $(VENV) && \
+	    $(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"; }
+
 build: $(addprefix build-,$(KITS))
 
-$(addprefix build-,$(KITS)): build-%:
+$(addprefix build-,$(KITS)): build-%: venv
 	$(PYTHON) -m centroidcells build --kit $* --root $(BUILD)
 
 signoff: $(addprefix signoff-,$(KITS))
@@ -22,11 +33,15 @@ $(addprefix signoff-,$(KITS)): signoff-%: build-%
 	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
 	echo "stage signoff $*: $$(( $$(date +%s) - start )) s"; exit $$status
 
-pytest:
+pytest: venv
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: pytest signoff pending
+headroom: venv
+	@start=$$(date +%s); $(PYTHON) -m centroidcells headroom --root $(BUILD)/headroom --report doc/headroom.rst; \
+	status=$$?; echo "stage headroom: $$(( $$(date +%s) - start )) s"; exit $$status
+
+test: pytest headroom signoff pending
 
 pending:
 	@echo "signoff/pending:"

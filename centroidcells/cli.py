@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, netlist
+from . import benches, compare, netlist
+from .devices import FitError
+from .sim import SimulationError
 from .kits import KITS, KitError, load_kit
 from .layout import GENERATORS
 from .layout.magic import MagicError
@@ -35,10 +37,20 @@ def main(argv=None):
     make.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
     make.add_argument("--cell", action="append", choices=CELLS, help="default: every cell")
     make.add_argument("--root", default="build")
+    limits = commands.add_parser("headroom", help="compare the Appendix D equations with ngspice sweeps")
+    limits.add_argument("--kit", action="append", help="default: both kits")
+    limits.add_argument("--root", default="build/headroom")
+    limits.add_argument("--report", default="doc/headroom.rst")
+    limits.add_argument("--pending", default="signoff/pending")
+    limits.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
+        if args.command == "headroom":
+            for name in args.kit or KITS:
+                load_kit(name)
+            return compare.main(args.kit or list(KITS), args.root, args.report, args.pending, args.jobs)
         build(args.kit, args.cell or CELLS, args.root)
-    except (KitError, ValueError, MagicError) as error:
+    except (KitError, ValueError, MagicError, FitError, SimulationError) as error:
         print(f"centroidcells: {error}", file=sys.stderr)
         return 1
     return 0

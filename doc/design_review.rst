@@ -8,7 +8,8 @@ Findings of the plan review
 ---------------------------
 
 Rows R1 to R10 come from the review of the plan, and rows R11 to R16 from the further review of the SG13G2 copier change.
-The repository holds only the sample_switch cell with its signoff, so of the tests and runs below only the stage times of R6 exist yet.
+Of the tests and runs below, those of R4 and R14 and the stage times of R6 exist, and the design-point sweep of R11 in part.
+The others wait for the cells and benches that they name.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,8 @@ The repository holds only the sample_switch cell with its signoff, so of the tes
        On SKY130 that is 1.3 to 1.5 V for V_A of 10 to 30 V, ten times the limit of the equation.
      - The 1 % point is taken against a line I_sat (1 + V/V_A) fitted to the upper part of the sweep.
      - A unit test on a synthetic curve with known V_P and V_A, and DC sweeps of all five configurations on both kits.
-     - not built yet
+     - built: ``tests/test_compare.py`` (synthetic curve, limit at 0.9 V_P within one step) and ``make headroom`` (doc/headroom.rst).
+       The line removes channel-length modulation, but the kits' devices still leave saturation over a soft knee, so the square law misses the simulated 1 % point by 15 to 70 % (pending rows ``headroom:*``).
    * - R5
      - On SG13G2 at 1 uA and sf_hot the reset level is 0.8 V, and an NMOS reset switch with its gate at 1.08 V is in subthreshold and passes only tens of nA.
        It cannot restore 250 fC within 1 us, and the next read starts at two to three times iset.
@@ -91,7 +93,8 @@ The repository holds only the sample_switch cell with its signoff, so of the tes
      - V_M is lowered to about 0.08 V and T1 (6/6 um) runs in triode.
        x then spans 0.19 to 0.68 V and the gate of T2 stays at or below 0.41 V.
      - A copy-voltage sweep of the copier at 1 and 10 uA over the eleven corners, and the memory and compliance benches on the extracted channel.
-     - not built yet
+     - in part: ``make headroom`` runs a DC sweep of T1 (2/0.5 um) with its drain at V_M = 0.08 V at tt 27 C, ss -40 C and ff 85 C and gives x from 0.19 to 0.50 V at 1 and 10 uA (doc/headroom.rst).
+       The sweep over eleven corners and the copier benches are not built yet.
    * - R12
      - With T1 in triode gds1 is about 100 uS at 10 uA, and 0.9 mV of V_N between copy and hold is then 100 nA.
        A one-stage PMOS-pair gain stage has a gain of only 15 to 23 and tops out at 0.272 V at sf_hot, which is just what the gate of T2 needs.
@@ -113,7 +116,7 @@ The repository holds only the sample_switch cell with its signoff, so of the tes
      - There is no lower bound where V_M is at or below VT1.
        The Appendix D comparison of item 1 runs at a V_M where T1 saturates, and T1 on SG13G2 is sized with the triode law against a DC sweep.
      - A unit test with V_M below VT, in which the bound is zero and not the squared ratio, and DC sweeps of item 1 at the stated V_M.
-     - not built yet
+     - built: ``tests/test_headroom.py`` (D.48 with V_M below VT1 gives no lower bound, an empty range is reported as empty), and ``make headroom`` compares the GRGC at V_M = 0.34 V with T1 saturated and reports the SG13G2 design point against the triode law (2.5 to 13.2 % low).
    * - R15
      - V_M has no generator.
        A V_M that falls by 35 % at the hot corners lifts x at 10 uA to 0.90 V, above 0.78 V, and the spread to 110 to 150 nA.

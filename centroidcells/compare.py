@@ -1,0 +1,379 @@
+import math
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, headroom
+from .kits import load_kit
+from .sim import SimulationError, figures, model_lines, run_deck
+
+CORNERS = (("tt", 27), ("ss", -40), ("ff", 85))
+TOLERANCE = 0.10
+WITHIN = 0.01
+EQUATIONS = {
+    "st": ("D.15", "D.16"),
+    "obc": ("D.17", "D.18"),
+    "fbc": ("D.19", "D.20"),
+    "rgc": ("D.22", "D.23"),
+    "grgc": ("D.25", "D.26"),
+}
+PENDING_ROW = re.compile(r"^headroom:(\w+):(\w+)\s")
+
+
+@dataclass(frozen=True)
+class Row:
+    configuration: str
+    kit: str
+    corner: str
+    quantity: str
+    closed_form: float
+    equation: float
+    simulation: float
+
+    @property
+    def error(self):
+        return relative_error(self.equation, self.simulation)
+
+    @property
+    def missed(self):
+        return not abs(self.error) <= TOLERANCE
+
+
+def relative_error(equation, simulation):
+    if math.isinf(equation) and math.isinf(simulation):
+        return 0.0
+    if math.isinf(equation) or math.isinf(simulation):
+        return math.inf
+    if not simulation > 0:
+        raise ValueError(f"simulated limit {simulation!r} is not positive")
+    return (equation - simulation) / simulation
+
+
+def worst(rows):
+    """The row furthest from simulation; the first of equals."""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no rows to pick from")
+    return max(rows, key=lambda row: abs(row.error))
+
+
+def voltage_limit(voltage, current, upper=0.5, share=WITHIN):
+    """Lowest output voltage above which the current stays within 1 % of a line through the upper part."""
+    top = voltage >= voltage.max() * (1 - upper)
+    if top.sum() < 5:
+        raise ValueError("too few points in the upper part of the voltage sweep")
+    slope, intercept = np.polyfit(voltage[top], current[top], 1)
+    line = intercept + slope * voltage
+    if not line[-1] > 0:
+        raise ValueError("no saturated output current at the top of the voltage sweep")
+    short = np.flatnonzero(current < (1 - share) * line)
+    if len(short) and short.max() == len(voltage) - 1:
+        raise ValueError("output current is short of its line at the top of the sweep")
+    index = short.max() + 1 if len(short) else 0
+    return float(voltage[index]), float(line[index])
+
+
+def current_limit(current_in, current_out, fitted=4.0, share=WITHIN):
+    """Highest input current up to which the output stays within 1 % of a line through the low end.
+
+    The line is fitted from the lowest input current to `fitted` times it; inf when the
+    whole sweep stays within.
+    """
+    low = current_in >= current_in.min()
+    bottom = low & (current_in <= current_in.min() * fitted)
+    if bottom.sum() < 3:
+        raise ValueError("too few points at the low end of the current sweep")
+    slope, intercept = np.polyfit(current_in[bottom], current_out[bottom], 1)
+    if not slope > 0:
+        raise ValueError("output current does not follow the input at the low end")
+    short = np.flatnonzero(current_out < (1 - share) * (intercept + slope * current_in))
+    if not len(short):
+        return math.inf
+    if short.min() == 0:
+        raise ValueError("output current is short of its line at the start of the sweep")
+    return float(current_in[short.min() - 1])
+
+
+def ascending(x, y):
+    order = np.argsort(x)
+    return x[order], y[order]
+
+
+def settings(kit):
+    try:
+        return dict(kit.data["headroom"])
+    except KeyError:
+        raise devices.FitError(f"{kit.name}: no [headroom] settings in the kit data") from None
+
+
+def circuit_for(name, laws, values):
+    t1, t2, t3 = laws["t1"], laws.get(f"t2_{name}"), laws["t3"]
+    return headroom.Circuit(name, t1, t2, t3, v_r=values["v_r"], reference=values["reference"],
+                            v_m=values["v_m"], ceiling=values["vdd"])
+
+
+def closed_forms(name, circuit, values):
+    current = values["current"]
+    t1, t2, t3 = circuit.t1, circuit.t2, circuit.t3
+    voltage = {
+        "st": lambda: headroom.st_output_voltage(t1, current),
+        "obc": lambda: headroom.obc_output_voltage(t1, t2, current),
+        "fbc": lambda: headroom.fbc_output_voltage(t2, current, values["v_r"]),
+        "rgc": lambda: headroom.rgc_output_voltage(t2, t3, current, values["reference"]),
+        "grgc": lambda: headroom.grgc_output_voltage(t2, current, values["v_m"]),
+    }[name]()
+    span = {
+        "st": headroom.st_current_range,
+        "obc": headroom.obc_current_range,
+        "fbc": lambda: headroom.fbc_current_range(t1, t2, values["v_r"]),
+        "rgc": lambda: headroom.rgc_current_range(t1, t3, values["reference"]),
+        "grgc": lambda: headroom.grgc_current_range(t1, values["v_m"]),
+    }[name]()
+    return voltage, span.high
+
+
+def fit_laws(kit, corner, temp, folder, values):
+    """Fits of T1, T3 and T2 at the source voltage it sits on in each cascode."""
+    window = tuple(values["fit_window"])
+    vds = values["vdd"]
+
+    def one(role_size, name, vsb=0.0):
+        return devices.fit(kit, "nmos", *role_size, corner, temp, folder / name, vds, window, vsb)
+
+    fits = {"t1": one(values["t1"], "t1"), "t3": one(values["t3"], "t3")}
+    t1, t3 = fits["t1"].law, fits["t3"].law
+    sources = {
+        "obc": headroom.saturation(t1, values["current"]),
+        "fbc": headroom.saturation(t1, values["current"]),
+        "rgc": t3.vgs(values["reference"]),
+        "grgc": values["v_m"],
+    }
+    for name, vsb in sources.items():
+        fits[f"t2_{name}"] = one(values["t2"], f"t2_{name}", round(vsb, 3))
+    return fits
+
+
+def simulate(kit, name, corner, temp, folder, values, laws):
+    t1, t2 = laws["t1"], laws.get(f"t2_{name}")
+    obc = None
+    if name == "obc":
+        obc = {"vt": f"{t2.vt:.5g}", "n1": f"{t1.n:.5g}", "n2": f"{t2.n:.5g}",
+               "beta1": f"{t1.beta:.5g}", "beta2": f"{t2.beta:.5g}"}
+    low, high = values["sweep"]
+    deck = devices.render(
+        kit, "cascode.sp.j2", config=name, nmos=kit.device("nmos"), corner=corner, temp=temp,
+        models=model_lines(kit, corner), vdd=values["vdd"], current=values["current"],
+        t1=values["t1"], t2=values["t2"], t3=values["t3"], obc=obc, v_r=values["v_r"],
+        reference=values["reference"], v_m=values["v_m"], gain=values["gain"], step=0.005,
+        v_fixed=values["vdd"], sweep_low=low, sweep_high=high, sweep_step=low / 4)
+    try:
+        run_deck(kit, deck, folder, name)
+    except SimulationError as error:
+        raise devices.FitError(f"{kit.name} {name} {corner}: {error}") from None
+    voltage = ascending(*devices.read_sweep(folder / "voltage.txt"))
+    current = ascending(*devices.read_sweep(folder / "current.txt"))
+    return voltage_limit(*voltage), current_limit(*current)
+
+
+def characterise(kit_name, corner, temp, root):
+    kit = load_kit(kit_name)
+    values = settings(kit)
+    folder = Path(root) / kit.name / f"{corner}_{temp}"
+    fits = fit_laws(kit, corner, temp, folder / "fits", values)
+    laws = {key: fit.law for key, fit in fits.items()}
+    rows = []
+    label = f"{corner} {temp} C"
+    low, high = values["sweep"]
+    for name in headroom.CONFIGURATIONS:
+        circuit = circuit_for(name, laws, values)
+        (v_sim, i_sat), i_sim = simulate(kit, name, corner, temp, folder / name, values, laws)
+        v_closed, i_closed = closed_forms(name, circuit, values)
+        v_model = headroom.model_voltage_limit(circuit, i_sat)
+        i_model = headroom.model_current_limit(circuit, values["vdd"], low, high)
+        rows.append(Row(name, kit.name, label, "V_O limit (V)", v_closed, v_model, v_sim))
+        rows.append(Row(name, kit.name, label, "I_O limit (uA)", i_closed * 1e6, i_model * 1e6,
+                        i_sim * 1e6))
+    return rows, fits
+
+
+def design_point(kit_name, corner, temp, root):
+    """SG13G2 copier point: T1 in triode at V_M, copy voltage against the triode law of (D.1)."""
+    kit = load_kit(kit_name)
+    values = settings(kit)
+    point = values.get("design")
+    if point is None:
+        return []
+    folder = Path(root) / kit.name / f"{corner}_{temp}" / "design"
+    rows = []
+    for current in point["currents"]:
+        fit = devices.fit(kit, "nmos", *point["t1"], corner, temp, folder / f"t1_{current:g}",
+                          values["vdd"], tuple(values["fit_window"]))
+        law = fit.law
+        triode = law.vt + current / (law.beta * point["v_m"]) + law.n * point["v_m"] / 2
+        simulated = copy_voltage(kit, point, corner, temp, folder / f"copy_{current:g}", current)
+        rows.append((kit.name, f"{corner} {temp} C", current, point["v_m"], law.vt, triode, simulated))
+    return rows
+
+
+def copy_voltage(kit, point, corner, temp, folder, current):
+    deck = "\n".join([
+        f"* T1 copy voltage with its drain held at V_M ({kit.name})",
+        *model_lines(kit, corner),
+        f".temp {temp}",
+        f"vn n 0 dc {point['v_m']}",
+        "vg g 0 dc 0.3",
+        f"XT1 n g 0 0 {kit.device('nmos').name} {kit.size(*point['t1'])}",
+        ".control",
+        "set noaskquit",
+        "dc vg 0 1 0.001",
+        f"meas dc copy when i(vn)={-current}",
+        'echo "copy = $&copy"',
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    output = run_deck(kit, deck, folder, "copy")
+    return figures(output, ["copy"])["copy"]
+
+
+def run_task(task):
+    kind, kit_name, corner, temp, root = task
+    if kind == "compare":
+        rows, fits = characterise(kit_name, corner, temp, root)
+        return kind, rows, [fit for fit in fits.values()]
+    return kind, design_point(kit_name, corner, temp, root), []
+
+
+def run_all(kits, root, jobs):
+    tasks = [(kind, kit, corner, temp, str(root)) for kit in kits for corner, temp in CORNERS
+             for kind in ("compare", "design")]
+    rows, fits, design = [], [], []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for kind, found, fitted in pool.map(run_task, tasks):
+            if kind == "compare":
+                rows += found
+                fits += fitted
+            else:
+                design += found
+    return rows, fits, design
+
+
+def pending_rows(path):
+    listed = set()
+    for line in Path(path).read_text().splitlines():
+        match = PENDING_ROW.match(line)
+        if match:
+            listed.add((match.group(1), match.group(2)))
+    return listed
+
+
+def against_pending(rows, listed):
+    """Misses not in the pending list, and pending rows with no miss behind them."""
+    missed = {(row.configuration, row.kit) for row in rows if row.missed}
+    compared = {(row.configuration, row.kit) for row in rows}
+    return sorted(missed - listed), sorted((listed & compared) - missed)
+
+
+def figure(value, digits=3):
+    return "none" if math.isinf(value) else f"{value:.{digits}g}"
+
+
+def percent(value):
+    return "n/a" if math.isinf(value) else f"{value * 100:+.1f} %"
+
+
+def table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + lines:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}" for cell in row[1:]]
+    return out
+
+
+def report(rows, fits, design, run):
+    lines = [
+        "Headroom equations against simulation",
+        "=====================================",
+        "",
+        f"This page is generated by ``make headroom`` (``centroidcells headroom``, centroidcells/compare.py) and was written by {run}.",
+        "Do not edit it: rerun the command.",
+        "",
+        "Each configuration of Large-Area Photosensing in CMOS (Appendix D.3) is built from the kit's NMOS with ideal bias and amplifier sources and swept in ngspice.",
+        "The simulated output-voltage limit is the lowest output voltage above which the output current stays within 1 % of a line fitted to the upper half of the voltage sweep.",
+        "The simulated current limit is the highest input current up to which the output current stays within 1 % of a line fitted to the low end of the current sweep, with the output at the supply.",
+        "The equation column applies the same 1 % definition to the same circuit solved with the square law of (D.1) and (D.3), using the fitted parameters below.",
+        "For a single transistor that is 0.9 V_P.",
+        "The closed-form column is the appendix's own limit, which marks saturation of T2 rather than a 1 % loss of current.",
+        f"A row misses when the equation is more than {TOLERANCE * 100:.0f} % from simulation.",
+        "",
+        "Comparison",
+        "----------",
+        "",
+    ]
+    body = []
+    for row in rows:
+        body.append([row.configuration, row.kit, row.corner, row.quantity, EQUATIONS[row.configuration][
+            0 if row.quantity.startswith("V") else 1] + " " + figure(row.closed_form),
+            figure(row.equation), figure(row.simulation), percent(row.error),
+            "miss" if row.missed else "within"])
+    lines += table(["configuration", "kit", "corner", "quantity", "closed form", "equation (1 %)",
+                    "simulation", "error", "result"], body)
+    lines += ["", "Fitted parameters", "-----------------", "",
+              "VT and beta come from a relative least-squares fit of (D.3) over the current window, n from the steepest subthreshold slope and V_A from the upper half of the output sweep.",
+              "The residual is the rms relative current error of the (D.3) fit.", ""]
+    body = []
+    for fit in fits:
+        law = fit.law
+        body.append([fit.kit, f"{fit.corner} {fit.temp} C", f"{fit.w:g}/{fit.l:g}", f"{fit.vsb:g}",
+                     f"{law.vt:.3f}", f"{law.beta * 1e6:.1f}", f"{law.n:.3f}", f"{law.va:.1f}",
+                     f"{fit.residual * 100:.1f} %"])
+    lines += table(["kit", "corner", "W/L (um)", "VSB (V)", "VT (V)", "beta (uA/V2)", "n", "V_A (V)",
+                    "residual"], body)
+    if design:
+        lines += ["", "SG13G2 design point", "-------------------", "",
+                  "T1 of the SG13G2 copier works in triode with its drain at V_M.",
+                  "Its copy voltage is compared with the triode law of (D.1), VGS = VT + I / (beta V_M) + n V_M / 2, with the fit of the same device.",
+                  "V_M is below VT1 at every corner, so (D.48) sets no lower current bound here.", ""]
+        body = [[kit, corner, f"{current * 1e6:g}", f"{v_m:g}", f"{vt:.3f}", f"{triode:.3f}",
+                 f"{simulated:.3f}", percent(relative_error(triode, simulated))]
+                for kit, corner, current, v_m, vt, triode, simulated in design]
+        lines += table(["kit", "corner", "current (uA)", "V_M (V)", "VT1 (V)", "triode law (V)",
+                        "simulation (V)", "error"], body)
+    return "\n".join(lines) + "\n"
+
+
+def describe_run():
+    def git(*words):
+        done = subprocess.run(["git", *words], capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else ""
+
+    commit = git("rev-parse", "--short", "HEAD") or "an unknown commit"
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    return f"the run on commit {commit}{dirty}"
+
+
+def main(kits, root, out, pending, jobs):
+    rows, fits, design = run_all(kits, root, jobs)
+    text = report(rows, fits, design, describe_run())
+    Path(out).write_text(text)
+    for row in rows:
+        print(f"headroom {row.kit} {row.configuration} {row.corner} {row.quantity}: equation "
+              f"{figure(row.equation)}, simulation {figure(row.simulation)}, {percent(row.error)}"
+              f"{' miss' if row.missed else ''}")
+    for pair in sorted({(row.configuration, row.kit) for row in rows if row.missed}):
+        bad = worst(row for row in rows if (row.configuration, row.kit) == pair)
+        print(f"headroom worst {pair[0]} {pair[1]}: {bad.quantity} at {bad.corner}, equation "
+              f"{figure(bad.equation)} against {figure(bad.simulation)} simulated, {percent(bad.error)}")
+    unlisted, stale = against_pending(rows, pending_rows(pending))
+    for configuration, kit in unlisted:
+        print(f"headroom: {configuration} on {kit} misses and has no headroom:{configuration}:{kit} row in {pending}")
+    for configuration, kit in stale:
+        print(f"headroom: {configuration} on {kit} is within {TOLERANCE * 100:.0f} % everywhere, but {pending} still lists it")
+    missed = len({(row.configuration, row.kit) for row in rows if row.missed})
+    verdict = "FAIL" if unlisted or stale else ("OPEN" if missed else "PASS")
+    print(f"headroom: {verdict}, {len(rows)} comparisons, {missed} configuration and kit pairs miss, report {out}")
+    return 1 if verdict == "FAIL" else 0

@@ -8,10 +8,10 @@ The first cell is `sample_switch`, the copier's sample switch with a half-size d
 
 ```
 make        # build every layout and netlist of both kits from source and run signoff on both
-make test   # the tests, then signoff on both kits, as CI runs them
+make test   # the tests, the headroom comparison and signoff on both kits, as CI runs them
 ```
 
-`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. The Python environment needs the package and its test extra (`pip install -e ".[test]"`), which `.ci/run` installs in `.venv`.
+`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`.
 
 ## Tools
 
@@ -26,6 +26,8 @@ The locked specification (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.t
 | centroidcells/kits/ | kit data: device names, Magic rcfile, model files, layers, rules and the sizes of every cell |
 | centroidcells/templates/ | one Jinja2 netlist template a cell |
 | centroidcells/layout/ | one generator a cell, the shared Magic Tcl writer and the guard ring |
+| centroidcells/headroom.py, devices.py, compare.py | the equations of Appendix D, square-law fits of the kits' devices, and their comparison with simulation |
+| characterisation/ | the DC sweep decks of the fits and of the five cascode configurations |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | doc/ | reference pages and the design review table |
 | tests/ | pytest, with tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere) and tests/faults/ (planted faults) |
