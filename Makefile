@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the package is taken from this tree, so a patched copy builds its own generators
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all venv build $(addprefix build-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom lock pending clean
+.PHONY: all venv build $(addprefix build-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) lock pending clean
 
 all: signoff
 
@@ -41,7 +41,12 @@ headroom: venv
 	@start=$$(date +%s); $(PYTHON) -m centroidcells headroom --root $(BUILD)/headroom --report doc/headroom.rst; \
 	status=$$?; echo "stage headroom: $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: pytest headroom signoff pending
+rings: $(addprefix rings-,$(KITS))
+
+$(addprefix rings-,$(KITS)): rings-%: build-%
+	$(PYTHON) -m centroidcells.checks.rings --kit $* --root $(BUILD)
+
+test: pytest headroom rings signoff pending
 
 pending:
 	@echo "signoff/pending:"

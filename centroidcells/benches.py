@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from .cells import mirror
 from .layout import sample_switch
 from .netlist import environment
 
@@ -23,7 +24,30 @@ def context(kit, bench):
             "before": "95n",
             "stop": "200n",
         }
+    if bench == "mirror":
+        return mirror_context(kit)
     raise KeyError(f"no bench context for {bench}")
+
+
+def mirror_context(kit):
+    values = kit.data["benches"]["mirror"]
+    high, low = values["currents"]
+    cells = []
+    for name in mirror.CELLS:
+        family, style, kind = mirror.parse(name)
+        polarity = 1 if kind == "n" else -1
+        cascode = family == "cascode"
+        cells.append({
+            "name": name,
+            "key": f"{family}_{style}_{kind}",
+            "kind": kind,
+            "rail": mirror.KINDS[kind][1],
+            "cascode": cascode,
+            "out": f"{polarity * values['out'][f'{family}_{kind}']:g}",
+            "vcas": [f"{polarity * value:g}" for value in values["vcas"][kind]] if cascode else None,
+            "sign": -polarity,
+        })
+    return {"kit": kit, "cells": cells, "high": f"{high:g}", "low": f"{low:g}"}
 
 
 def render(kit, bench):

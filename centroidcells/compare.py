@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, headroom
+from . import devices, headroom, netlist
 from .kits import load_kit
 from .sim import SimulationError, figures, model_lines, run_deck
 
@@ -144,7 +144,8 @@ def fit_laws(kit, corner, temp, folder, values):
     def one(role_size, name, vsb=0.0):
         return devices.fit(kit, "nmos", *role_size, corner, temp, folder / name, vds, window, vsb)
 
-    fits = {"t1": one(values["t1"], "t1"), "t3": one(values["t3"], "t3")}
+    fits = {"t1": one(values["t1"], "t1")}
+    fits["t3"] = fits["t1"] if values["t3"] == values["t1"] else one(values["t3"], "t3")
     t1, t3 = fits["t1"].law, fits["t3"].law
     sources = {
         "obc": headroom.saturation(t1, values["current"]),
@@ -240,26 +241,83 @@ def copy_voltage(kit, point, corner, temp, folder, current):
     return figures(output, ["copy"])["copy"]
 
 
+MIRROR = "mirror_cascode_cc_n"
+
+
+def cascode_mirror(kit_name, corner, temp, root):
+    """The wide-swing NMOS cascode mirror at 10 uA with its bench's fixed cascode bias, against (D.19)."""
+    kit = load_kit(kit_name)
+    values = settings(kit)
+    bench = kit.data["benches"]["mirror"]
+    current, offset = bench["currents"][0], bench["vcas"]["n"][0]
+    sizes = kit.cell(MIRROR)
+    folder = Path(root) / kit.name / f"{corner}_{temp}" / "mirror"
+    window = tuple(values["fit_window"])
+    lower = devices.fit(kit, "nmos", sizes["w"], sizes["l"], corner, temp, folder / "mirror_fit",
+                        values["vdd"], window)
+    source = headroom.saturation(lower.law, current)
+    upper = devices.fit(kit, "nmos", sizes["cascode_w"], sizes["cascode_l"], corner, temp,
+                        folder / "cascode_fit", values["vdd"], window, round(source, 3))
+    deck = "\n".join([
+        f"* {MIRROR}: output sweep at {current:g} A, cascode gates {offset} V above the input ({kit.name})",
+        *model_lines(kit, corner),
+        f".temp {temp}",
+        netlist.render(kit, MIRROR),
+        f"vdd vdd 0 dc {values['vdd']}",
+        f"iin vdd in dc {current}",
+        f"vcas vcas shift dc {offset}",
+        "ecas shift 0 in 0 1",
+        f"vout out 0 dc {values['vdd']}",
+        f"X1 in out vcas 0 {MIRROR}",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        'echo "input = $&v(in)"',
+        f"dc vout 0 {values['vdd']} 0.005",
+        "wrdata voltage.txt -i(vout)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    try:
+        output = run_deck(kit, deck, folder / "sweep", "mirror")
+        v_r = figures(output, ["input"])["input"] + offset
+    except SimulationError as error:
+        raise devices.FitError(f"{kit.name} {MIRROR} {corner}: {error}") from None
+    circuit = headroom.Circuit("fbc", lower.law, upper.law, v_r=v_r, ceiling=values["vdd"])
+    simulated, saturated = voltage_limit(*ascending(*devices.read_sweep(folder / "sweep" / "voltage.txt")))
+    closed = headroom.fbc_output_voltage(upper.law, current, v_r)
+    model = headroom.model_voltage_limit(circuit, saturated)
+    return [Row(MIRROR, kit.name, f"{corner} {temp} C", "V_O limit (V)", closed, model, simulated)]
+
+
 def run_task(task):
     kind, kit_name, corner, temp, root = task
     if kind == "compare":
         rows, fits = characterise(kit_name, corner, temp, root)
-        return kind, rows, [fit for fit in fits.values()]
+        return kind, rows, list({id(fit): fit for fit in fits.values()}.values())
+    if kind == "mirror":
+        return kind, cascode_mirror(kit_name, corner, temp, root), []
     return kind, design_point(kit_name, corner, temp, root), []
 
 
 def run_all(kits, root, jobs):
     tasks = [(kind, kit, corner, temp, str(root)) for kit in kits for corner, temp in CORNERS
              for kind in ("compare", "design")]
-    rows, fits, design = [], [], []
+    tasks += [("mirror", kit, *CORNERS[0], str(root)) for kit in kits]
+    rows, fits, design, mirrors = [], [], [], []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for kind, found, fitted in pool.map(run_task, tasks):
             if kind == "compare":
                 rows += found
                 fits += fitted
+            elif kind == "mirror":
+                mirrors += found
             else:
                 design += found
-    return rows, fits, design
+    return rows, fits, design, mirrors
 
 
 def pending_rows(path):
@@ -294,7 +352,7 @@ def table(header, lines):
     return out
 
 
-def report(rows, fits, design, run):
+def report(rows, fits, design, run, mirrors=()):
     lines = [
         "Headroom equations against simulation",
         "=====================================",
@@ -343,6 +401,14 @@ def report(rows, fits, design, run):
                 for kit, corner, current, v_m, vt, triode, simulated in design]
         lines += table(["kit", "corner", "current (uA)", "V_M (V)", "VT1 (V)", "triode law (V)",
                         "simulation (V)", "error"], body)
+    if mirrors:
+        lines += ["", "Cascode mirror", "--------------", "",
+                  f"The wide-swing NMOS cascode mirror ({MIRROR}) has its cascode gates on a fixed bias, so it is compared with the fixed biased cascode (D.19) at 10 uA, with the cascode bias of the mirror bench.",
+                  "The mirror devices are fitted at their own sizes, the cascodes at the source voltage that the square law gives them.", ""]
+        body = [[row.kit, row.corner, f"D.19 {figure(row.closed_form)}", figure(row.equation),
+                 figure(row.simulation), percent(row.error), "miss" if row.missed else "within"]
+                for row in mirrors]
+        lines += table(["kit", "corner", "closed form", "equation (1 %)", "simulation", "error", "result"], body)
     return "\n".join(lines) + "\n"
 
 
@@ -357,8 +423,9 @@ def describe_run():
 
 
 def main(kits, root, out, pending, jobs):
-    rows, fits, design = run_all(kits, root, jobs)
-    text = report(rows, fits, design, describe_run())
+    rows, fits, design, mirrors = run_all(kits, root, jobs)
+    text = report(rows, fits, design, describe_run(), mirrors)
+    rows = rows + mirrors
     Path(out).write_text(text)
     for row in rows:
         print(f"headroom {row.kit} {row.configuration} {row.corner} {row.quantity}: equation "

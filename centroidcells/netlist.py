@@ -2,6 +2,7 @@ from pathlib import Path
 
 import jinja2
 
+from .cells import array, mirror
 from .layout import sample_switch
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -19,6 +20,10 @@ def context(kit, cell):
     if cell == "sample_switch":
         main, dummy = sample_switch.sizes(kit)
         return {"kit": kit, "nmos": kit.device("nmos"), "main": main, "dummy": dummy}
+    if cell in mirror.CELLS:
+        design = mirror.design(kit, cell)
+        return {"kit": kit, "cell": cell, "ports": mirror.ports(cell), "device": kit.device(design.role),
+                "devices": array.instances(design)}
     raise KeyError(f"no netlist template context for {cell}")
 
 

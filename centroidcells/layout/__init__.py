@@ -1,5 +1,6 @@
-from . import sample_switch
+from . import mirror, sample_switch
 
 GENERATORS = {
     "sample_switch": sample_switch.generate,
+    **mirror.GENERATORS,
 }

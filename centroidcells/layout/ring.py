@@ -5,8 +5,8 @@ def draw_ring(script, kit, kind, inner, net):
     """Draw a closed tap ring around the inner rectangle and label it as a port.
 
     Every layer of the kit's ring is an annulus on one centre line, so the
-    contact and metal layers sit inside the tap diffusion.  Returns the outer
-    bounding rectangle.
+    contact and metal layers sit inside the tap diffusion.  A ring's well is
+    filled over the ring and all inside it.  Returns the ring's outer edge.
     """
     ring = kit.ring(kind)
     layers = ring["layers"]
@@ -25,4 +25,8 @@ def draw_ring(script, kit, kind, inner, net):
     script.box(label)
     script.line(f"label {net} c {metal}")
     script.line("port make")
-    return inner.grown(width)
+    outer = inner.grown(width)
+    if "well" in ring:
+        well, enclosure = ring["well"]
+        script.paint(well, outer.grown(enclosure))
+    return outer

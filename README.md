@@ -2,16 +2,16 @@
 
 centroidcells is a Python library of analog layout primitives for the SKY130 and IHP SG13G2 process kits. Every cell has a Jinja2 netlist template and a Python generator that writes Magic Tcl, and both read the cell's sizes from the kit data, so the schematic and the layout come from one source. The library is proved by one photodiode readout channel with a current-mode transintegrator and current-mode double sampling, laid out whole on both kits.
 
-The first cell is `sample_switch`, the copier's sample switch with a half-size dummy on each side (doc/sample_switch.rst). The mirrors, the matched pair, the regulated-cascode copier and the channel follow. Cells, faults and figures that are not built or not met yet are listed in `signoff/pending`.
+The cells so far are `sample_switch`, the copier's sample switch with a half-size dummy on each side (doc/sample_switch.rst), and eight current mirrors, simple and cascode, interdigitated and common-centroid, in NMOS and PMOS (doc/mirrors.rst). The matched pair, the regulated-cascode copier and the channel follow. Cells, faults and figures that are not built or not met yet are listed in `signoff/pending`.
 
 ## Commands
 
 ```
 make        # build every layout and netlist of both kits from source and run signoff on both
-make test   # the tests, the headroom comparison and signoff on both kits, as CI runs them
+make test   # the tests, the headroom comparison, the ring check and signoff on both kits, as CI runs them
 ```
 
-`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`.
+`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`. `make rings` checks on the built GDS that every guard ring a cell declares in its kit data is one closed loop around all of its devices.
 
 ## Tools
 
@@ -25,7 +25,9 @@ The locked specification (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.t
 |---|---|
 | centroidcells/kits/ | kit data: device names, Magic rcfile, model files, layers, rules and the sizes of every cell |
 | centroidcells/templates/ | one Jinja2 netlist template a cell |
-| centroidcells/layout/ | one generator a cell, the shared Magic Tcl writer and the guard ring |
+| centroidcells/cells/ | sizes, patterns and nets of the array cells, read by both the netlist templates and the generators |
+| centroidcells/layout/ | one generator a cell, the shared array placer, the Magic Tcl writer and the guard rings |
+| centroidcells/checks/ | the guard ring closure check |
 | centroidcells/headroom.py, devices.py, compare.py | the equations of Appendix D, square-law fits of the kits' devices, and their comparison with simulation |
 | characterisation/ | the DC sweep decks of the fits and of the five cascode configurations |
 | signoff/ | signoff configurations, locked limits and the pending list |
