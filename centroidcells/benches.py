@@ -26,6 +26,23 @@ def context(kit, bench):
         }
     if bench == "mirror":
         return mirror_context(kit)
+    if bench == "grgc":
+        values = kit.data["benches"]["grgc"]
+        return {
+            "kit": kit,
+            "hold_cap": "2p",
+            "ibias": f"{values['ibias']:g}",
+            "high": f"{values['currents'][0]:g}",
+            "levels": [{"name": f"i{current * 1e6:g}u", "current": f"{current:g}", "negative": f"{-current:g}"} for current in values["currents"]],
+            "g1_start": f"{values['g1_sweep'][0]:g}",
+            "g1_stop": f"{values['g1_sweep'][1]:g}",
+            "within": "0.01",
+            "steps": 16,
+            # spot noise at 1 MHz and 10 kHz, grid points of a run from 1 kHz
+            "noise_points": 20,
+            "white_index": 60,
+            "flicker_index": 20,
+        }
     raise KeyError(f"no bench context for {bench}")
 
 

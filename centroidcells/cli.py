@@ -10,7 +10,7 @@ from .layout import GENERATORS
 from .layout.magic import MagicError
 
 CELLS = tuple(GENERATORS)
-BENCHES = ("switch", "mirror")
+BENCHES = ("switch", "mirror", "grgc")
 
 
 def build(kit_name, cells, root):

@@ -293,6 +293,60 @@ def cascode_mirror(kit_name, corner, temp, root):
     return [Row(MIRROR, kit.name, f"{corner} {temp} C", "V_O limit (V)", closed, model, simulated)]
 
 
+def grgc_cell(kit_name, corner, temp, root):
+    """The grgc cell at 10 uA: its lowest x within 1 % against the square-law GRGC at its own V_M."""
+    kit = load_kit(kit_name)
+    values = settings(kit)
+    sizes = kit.cell("grgc")
+    bench = kit.data["benches"]["grgc"]
+    current = bench["currents"][0]
+    vdd = {"sky130": 1.62, "sg13g2": 1.08}[kit.name]
+    folder = Path(root) / kit.name / f"{corner}_{temp}" / "grgc"
+    low, high = bench["g1_sweep"]
+    deck = "\n".join([
+        f"* grgc: lowest x at {current:g} A ({kit.name})",
+        *model_lines(kit, corner),
+        *kit.data.get("capacitor_lines", []),
+        f".temp {temp}",
+        netlist.render(kit, "matched_pair"),
+        netlist.render(kit, "grgc"),
+        f"vdd vdd 0 dc {vdd}",
+        f"ibias ibias 0 dc {bench['ibias']}",
+        f"vg1 g1 0 dc {low}",
+        f"vx x 0 dc {vdd / 2}",
+        "X1 g1 x ibias vdd 0 grgc",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vg1 {low} {high} 0.001",
+        f"meas dc gate when i(vx)={-current}",
+        "set stored = $&gate",
+        "alter vg1 dc = $stored",
+        "op",
+        'echo "reference = $&v(x1.vm)"',
+        f"dc vx {vdd} 0 -0.002",
+        "wrdata voltage.txt -i(vx)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    try:
+        output = run_deck(kit, deck, folder / "sweep", "grgc")
+        v_m = figures(output, ["reference"])["reference"]
+    except SimulationError as error:
+        raise devices.FitError(f"{kit.name} grgc {corner}: {error}") from None
+    window = tuple(values["fit_window"])
+    t1 = devices.fit(kit, "nmos", *sizes["t1"], corner, temp, folder / "t1_fit", values["vdd"], window).law
+    t2 = devices.fit(kit, "nmos", *sizes["t2"], corner, temp, folder / "t2_fit", values["vdd"], window,
+                     round(v_m, 3)).law
+    simulated, saturated = voltage_limit(*ascending(*devices.read_sweep(folder / "sweep" / "voltage.txt")))
+    circuit = headroom.Circuit("grgc", t1, t2, v_m=v_m, ceiling=vdd)
+    model = headroom.model_voltage_limit(circuit, saturated)
+    closed = headroom.grgc_output_voltage(t2, current, v_m)
+    return [Row("grgc_cell", kit.name, f"{corner} {temp} C", "V_O limit (V)", closed, model, simulated)]
+
+
 def run_task(task):
     kind, kit_name, corner, temp, root = task
     if kind == "compare":
@@ -300,13 +354,15 @@ def run_task(task):
         return kind, rows, list({id(fit): fit for fit in fits.values()}.values())
     if kind == "mirror":
         return kind, cascode_mirror(kit_name, corner, temp, root), []
+    if kind == "grgc":
+        return "mirror", grgc_cell(kit_name, corner, temp, root), []
     return kind, design_point(kit_name, corner, temp, root), []
 
 
 def run_all(kits, root, jobs):
     tasks = [(kind, kit, corner, temp, str(root)) for kit in kits for corner, temp in CORNERS
              for kind in ("compare", "design")]
-    tasks += [("mirror", kit, *CORNERS[0], str(root)) for kit in kits]
+    tasks += [(kind, kit, *CORNERS[0], str(root)) for kit in kits for kind in ("mirror", "grgc")]
     rows, fits, design, mirrors = [], [], [], []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for kind, found, fitted in pool.map(run_task, tasks):
@@ -402,13 +458,14 @@ def report(rows, fits, design, run, mirrors=()):
         lines += table(["kit", "corner", "current (uA)", "V_M (V)", "VT1 (V)", "triode law (V)",
                         "simulation (V)", "error"], body)
     if mirrors:
-        lines += ["", "Cascode mirror", "--------------", "",
-                  f"The wide-swing NMOS cascode mirror ({MIRROR}) has its cascode gates on a fixed bias, so it is compared with the fixed biased cascode (D.19) at 10 uA, with the cascode bias of the mirror bench.",
-                  "The mirror devices are fitted at their own sizes, the cascodes at the source voltage that the square law gives them.", ""]
-        body = [[row.kit, row.corner, f"D.19 {figure(row.closed_form)}", figure(row.equation),
-                 figure(row.simulation), percent(row.error), "miss" if row.missed else "within"]
-                for row in mirrors]
-        lines += table(["kit", "corner", "closed form", "equation (1 %)", "simulation", "error", "result"], body)
+        lines += ["", "Cells", "-----", "",
+                  f"The wide-swing NMOS cascode mirror ({MIRROR}) holds its cascode gates at a fixed offset above its input, so during the output sweep it is the fixed biased cascode of (D.19), compared at 10 uA.",
+                  "The grgc cell is compared with the GRGC at its own V_M, read from the same run, with the amplifier's ceiling at the supply.",
+                  "Every device is fitted at its own size, a cascode at the source voltage it sits on.", ""]
+        body = [[row.configuration, row.kit, row.corner, f"{'D.19' if row.configuration == MIRROR else 'D.25'} {figure(row.closed_form)}",
+                 figure(row.equation), figure(row.simulation), percent(row.error),
+                 "miss" if row.missed else "within"] for row in mirrors]
+        lines += table(["cell", "kit", "corner", "closed form", "equation (1 %)", "simulation", "error", "result"], body)
     return "\n".join(lines) + "\n"
 
 

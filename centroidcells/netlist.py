@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import array, mirror
+from .cells import array, grgc, mirror, pair
 from .layout import sample_switch
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -21,10 +21,23 @@ def context(kit, cell):
         main, dummy = sample_switch.sizes(kit)
         return {"kit": kit, "nmos": kit.device("nmos"), "main": main, "dummy": dummy}
     if cell in mirror.CELLS:
-        design = mirror.design(kit, cell)
-        return {"kit": kit, "cell": cell, "ports": mirror.ports(cell), "device": kit.device(design.role),
-                "devices": array.instances(design)}
+        return array_context(kit, cell, mirror)
+    if cell == pair.CELL:
+        return array_context(kit, cell, pair)
+    if cell == grgc.CELL:
+        bias, gain, singles, capacitors, nets = grgc.design(kit)
+        return {"kit": kit, "ports": grgc.PORTS, "nmos": kit.device("nmos"), "pmos": kit.device("pmos"),
+                "mim": kit.device("mim"), "pair_nets": grgc.PAIR_NETS,
+                "singles": grgc.rename(singles, nets),
+                "bias": grgc.rename(array.instances(bias), nets),
+                "gain": grgc.rename(array.instances(gain), nets), "capacitors": capacitors}
     raise KeyError(f"no netlist template context for {cell}")
+
+
+def array_context(kit, cell, module):
+    design = module.design(kit, cell)
+    return {"kit": kit, "cell": cell, "ports": module.ports(cell), "device": kit.device(design.role),
+            "devices": array.instances(design)}
 
 
 def render(kit, cell):

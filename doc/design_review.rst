@@ -7,8 +7,8 @@ The plan was reviewed before design work began by working concrete cases through
 Findings of the plan review
 ---------------------------
 
-Rows R1 to R10 come from the review of the plan, and rows R11 to R16 from the further review of the SG13G2 copier change.
-Of the tests and runs below, those of R4 and R14 and the stage times of R6 exist, and the design-point sweep of R11 in part.
+Rows R1 to R10 come from the review of the plan, rows R11 to R16 from the further review of the SG13G2 copier change, and rows R17 to R21 from the review of the short T1.
+Of the tests and runs below, those of R4, R14 and R18 and the stage times of R6 exist, and those of R11, R12, R13, R19 and R21 in part.
 The others wait for the cells and benches that they name.
 
 .. list-table::
@@ -102,14 +102,16 @@ The others wait for the cells and benches that they name.
      - The gain stage has two stages (a PMOS pair followed by an NMOS common source, Miller compensated) and a gain of several hundred.
        It holds V_N within 0.3 mV between copy and hold and is sized against sf_hot.
      - The memory bench at sf_hot and every corner, a bench that prints the change of V_N between copy and hold, and the phase margin of the nested loops at the worst corner.
-     - not built yet
+     - built for the grgc: the grgc bench on the extracted cell holds ``n`` within 27 uV on SG13G2 and 0.6 uV on SKY130 between copy and hold, with a stage gain of 1470 to 5170 and 52000 to 113000, and phase margins of 56 degrees or more in the gain-stage loop at every corner (doc/grgc.rst).
+       The memory bench of the copier remains.
    * - R13
      - The noise of the gain stage reaches pd multiplied by gds1/gm(Mg), about 1.1, and 17.3 pA/rtHz of stage noise gives 362 uV at ss_hot against the 300 uV limit.
        A check of g1 based on kT/C would still pass while the simulated g1 noise is 1249 uV.
      - The budget gains a line for stage and V_M noise, with a stage white noise of about 45 nV/rtHz and V_M filtered by a MIM capacitor.
        The g1 noise source is sized from a copy-phase ``.noise`` run and checked against it.
      - The noise bench at every corner and a copy-phase ``.noise`` breakdown by device.
-     - not built yet
+     - in part: the grgc bench prints the spot noise at ``n`` at every corner, 71 to 111 nV/rtHz on SG13G2 against the stage's 45 nV/rtHz (pending row ``cells:grgc:noise``).
+       The noise bench and the copy-phase ``.noise`` breakdown remain.
    * - R14
      - With V_M below VT1, squaring the ratio of D.48 gives a false lower bound of 2.1 uA at tt and 11.7 uA at ss_cold, while D.26 allows only 1.2 to 2.4 uA.
        The equations would then call the range of the copier empty, and the 10 % comparison cannot hold at this design point.
@@ -132,6 +134,52 @@ The others wait for the cells and benches that they name.
      - not built yet
 
 The equations D.26 and D.48 are those of Large-Area Photosensing in CMOS, Appendix D.
+
+Short, wide T1 on SG13G2
+------------------------
+
+The switch review found that T1 of 6/6 um on SG13G2 draws enough gate current to spread the held current by 256 to 1333 nA over a hold (D7).
+T1 became 2/0.5 um, and one reviewer worked that change through with transient runs of real T1, T2, switch, dummies and V_M generator and a behavioural gain stage.
+Those runs were made outside the repository, and their figures stand as the review's record until the benches below repeat them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 30 27 10
+
+   * - id
+     - case
+     - fix
+     - covered by
+     - status
+   * - R17
+     - The double-sampled noise of T1 through the 1 MHz read filter is mostly flicker, 5.7 to 6.9 nA rms at 10 uA, because the 1/f corner of a 2/0.5 um device is near 1 MHz.
+       At 100 uS of gm(Mg) that is about 70 uV at pd, over the 30 uV line of the 36 um2 device.
+     - The noise line of T1 on SG13G2 is 70 uV, and the area floor of T1 is dropped, because its gate current sets its size.
+     - The noise bench at 1 and 10 uA at every corner, and the copy-phase ``.noise`` breakdown by device.
+     - not built yet; T1 is 2/0.5 um in the grgc (doc/grgc.rst)
+   * - R18
+     - At 1 uA T1 is in weak inversion and saturated, not in triode, because V_M of 0.069 V or more is above 4 UT, so the triode law mispredicts x at the low end.
+     - x is taken from a DC sweep of T1 with its drain at V_M, not from the triode law.
+     - The copy-voltage sweep of T1 at 1 and 10 uA over the eleven corners, written into the kit data as the switch's copy range.
+     - built: ``python -m centroidcells.copyrange`` writes ``centroidcells/kits/KIT_copy_range.toml`` (0.193 to 0.502 V on SG13G2, 0.429 to 0.686 V on SKY130), which the kit loader reads; the triode law is 2.5 to 13.2 % low against the sweep (doc/headroom.rst)
+   * - R19
+     - The hold-leakage line left out the gate tunnelling of the g1-side dummy, 9.5 pA at 1 uA and ff_hot against 5.7 pA from the off switch.
+       The net is about +15 pA into g1 at 1 uA and -0.4 pA at 10 uA.
+     - The leakage line names T1's gate current, the off switch and the dummy at each stored current and stays within 40 nA.
+     - The copier memory bench at 100 us hold at every corner, and a leakage characterisation of g1 by term at 1 and 10 uA.
+     - in part: ``python -m centroidcells.leakage`` gives +13.4 pA into g1 at 1 uA and -3.7 pA at 10 uA at ff_hot, a spread of 27.4 nA of held current, checked against a 100 us transient within 1 % (doc/leakage.rst, ``tests/test_leakage.py``); the dummy gives 9.1 pA and the off switch 4.7 pA at 1 uA; the copier memory bench remains
+   * - R20
+     - With the real V_M, x minus V_M at 1 uA and ff_hot is 52 mV, so T2 is deeper in triode during that copy than the plan said, at a cost under 1 nA because T1 is saturated there.
+     - The plan's figure is corrected and the case of R16 stays.
+     - The memory bench at 1 uA and ff_hot.
+     - not built yet
+   * - R21
+     - The copy loop is underdamped at ss_cold, with gm1 Ron of 8.1, and a 1 to 10 uA step overshoots by 0.74 to 1.4 uA before it settles to 10 nA in 204 ns.
+     - The phase margin of the nested loops is checked at ss_cold with the real stage and the extracted switch, and the switch may be widened only if the leakage line of R19 still holds.
+     - The settle bench and an AC loop run of the copier at ss_cold.
+     - in part: the grgc bench opens the copy loop through the extracted grgc and the sample switch onto an ideal 2 pF and finds 82 degrees of phase margin at ss_cold on SG13G2 and 89 degrees on SKY130 (doc/grgc.rst); the settle bench of the copier remains
+
+The rows that remain for the copier are R1, R2, R16, R20 and the memory bench of R12, R19 and R21, with D4 to D8.
 
 Second review of the plan
 -------------------------
@@ -219,7 +267,7 @@ Its verdict was to build the transmission gate on SG13G2 only, keep SKY130 NMOS-
        In a 100 us hold the memory spread is then 256 nA at tt and 1333 nA at ff_hot with any switch, against the 100 nA limit.
      - An architecture change to T1, which must be reviewed before the copier is built.
      - The copier's memory bench at every corner.
-     - open, listed in ``signoff/pending``
+     - changed: T1 is 2/0.5 um (rows R17 to R21), and the leakage characterisation gives a spread of 27.4 nA at ff_hot (doc/leakage.rst); the copier's memory bench remains
    * - D8
      - The kT/Cs noise is about 50 uV at 85 C whatever the on-resistance, and the PMOS junctions add about 2 fF to the 2 pF (estimate).
      - The copy-phase ``.noise`` run that sizes the ``g1`` noise source is run again with the transmission gate.

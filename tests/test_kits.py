@@ -69,3 +69,24 @@ def test_device_generator_refuses_small_sizes(kit, tmp_path):
     nmos = kit.device("nmos")
     with pytest.raises(SizeError):
         make_devices(kit, {"small": (nmos, {"w": nmos.wmin - kit.grid, "l": nmos.lmin})}, tmp_path)
+
+
+def test_copy_range_comes_from_the_generated_file(kit):
+    low, high = kit.cell("sample_switch")["copy_range"]
+    assert 0 < low < high < 1.0
+
+
+def test_copy_range_set_twice_fails(tmp_path):
+    from centroidcells.kits import merge_copy_range
+
+    data = {"cells": {"sample_switch": {"copy_range": [0.1, 0.2]}}}
+    with pytest.raises(KitError, match="set by hand"):
+        merge_copy_range("sg13g2", data)
+
+
+def test_missing_copy_range_file_fails(monkeypatch, tmp_path):
+    import centroidcells.kits as kits
+
+    monkeypatch.setattr(kits, "HERE", tmp_path)
+    with pytest.raises(KitError, match="not found"):
+        kits.merge_copy_range("sg13g2", {})

@@ -73,3 +73,20 @@ def test_clean_run_passes(kit, tmp_path, needs_magic):
     script.start("plain")
     script.paint(kit.layers["metal1"], Rect(0, 0, 1, 1))
     run_magic(kit, script.text(), tmp_path, "plain")
+
+
+def test_magscale_sets_the_unit(tmp_path):
+    body = "<< metal1 >>\nrect 0 0 100 50\n<< end >>\n"
+    half = tmp_path / "half.mag"
+    half.write_text("magic\ntech sky130A\nmagscale 1 2\n" + body)
+    whole = tmp_path / "whole.mag"
+    whole.write_text("magic\ntech ihp-sg13g2\n" + body)
+    assert read_mag(half, 0.005)["metal1"] == [Rect(0, 0, 0.5, 0.25)]
+    assert read_mag(whole, 0.005)["metal1"] == [Rect(0, 0, 1.0, 0.5)]
+
+
+def test_garbled_magscale_raises(tmp_path):
+    path = tmp_path / "bad.mag"
+    path.write_text("magic\nmagscale 1 0\n<< metal1 >>\nrect 0 0 1 1\n")
+    with pytest.raises(MagicError, match="magscale"):
+        read_mag(path, 0.005)

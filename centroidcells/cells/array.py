@@ -34,10 +34,11 @@ class Block:
 
 @dataclass(frozen=True)
 class Array:
-    """Blocks stacked from the bottom up, every unit of one device kind with its body on the rail.
+    """Blocks stacked from the bottom up, every unit of one device kind with its body on the body net.
 
-    Dummies (D) have drain, gate and source on the rail, so LVS drops them.
-    A tap strip of the given ring kind, tied to the rail, runs between blocks.
+    The body net is the rail unless the array sits in a well of its own.
+    Dummies (D) have drain, gate and source on the body net, so LVS drops them.
+    A tap strip of the given ring kind, tied to the body net, runs between blocks.
     """
     role: str
     rail: str
@@ -45,9 +46,14 @@ class Array:
     centroid: bool = False
     matched: tuple = ()
     tap: str = None
+    body: str = None
+
+    def __post_init__(self):
+        if self.body is None:
+            object.__setattr__(self, "body", self.rail)
 
     def unit(self, block, letter):
-        return Unit(self.rail, self.rail, self.rail) if letter == DUMMY else block.units[letter]
+        return Unit(self.body, self.body, self.body) if letter == DUMMY else block.units[letter]
 
 
 def check(kit, array, what):
@@ -106,7 +112,7 @@ def instances(array):
                 count[block.prefix, letter] += 1
                 nets = array.unit(block, letter)
                 found.append(Instance(f"X{block.prefix}{letter}{count[block.prefix, letter]}",
-                                      nets.drain, nets.gate, nets.source, array.rail, block.w, block.l))
+                                      nets.drain, nets.gate, nets.source, array.body, block.w, block.l))
     return found
 
 

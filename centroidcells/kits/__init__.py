@@ -94,10 +94,23 @@ class Kit:
         return round(round(value / self.grid) * self.grid, 6)
 
 
+def merge_copy_range(name, data):
+    """The copy range of x comes from the generated DC sweep of T1, never from the hand-written file."""
+    path = HERE / f"{name}_copy_range.toml"
+    if not path.is_file():
+        raise KitError(f"{name}: {path.name} not found; run python -m centroidcells.copyrange --kit {name}")
+    cell = data.setdefault("cells", {}).setdefault("sample_switch", {})
+    if "copy_range" in cell:
+        raise KitError(f"{name}: copy_range is set by hand in {name}.toml and generated in {path.name}")
+    with open(path, "rb") as handle:
+        cell["copy_range"] = list(tomllib.load(handle)["cells"]["sample_switch"]["copy_range"])
+
+
 def load_kit(name, pdk_root=None):
     if name not in KITS:
         raise KitError(f"unknown kit '{name}': the kits are {', '.join(KITS)}")
     with open(HERE / f"{name}.toml", "rb") as handle:
         data = tomllib.load(handle)
+    merge_copy_range(name, data)
     root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     return Kit(name, data, root)

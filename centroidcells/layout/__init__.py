@@ -1,6 +1,8 @@
-from . import mirror, sample_switch
+from . import grgc, mirror, pair, sample_switch
 
 GENERATORS = {
     "sample_switch": sample_switch.generate,
     **mirror.GENERATORS,
+    "matched_pair": pair.generate,
+    "grgc": grgc.generate,
 }

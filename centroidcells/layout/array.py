@@ -96,10 +96,10 @@ def place(script, kit, array, folder, cell, labels=()):
             tracks.extend((net, level, xs) for (_, net), (level, xs) in row_tracks.items())
             y = max(upper_y.values()) + half + gap
 
-    # spines beside the array, alternately left and right, the rail's innermost on the left
+    # spines beside the array, alternately left and right, the body net's innermost on the left
     area = bounding(devices)
     spine_x = {}
-    for index, net in enumerate(ordered([array.rail] + [net for net, _, _ in tracks])):
+    for index, net in enumerate(ordered([array.body] + [net for net, _, _ in tracks])):
         step = index // 2
         if index % 2 == 0:
             spine_x[net] = kit.snap(area.x1 - gap - half - step * spine_pitch)
@@ -121,12 +121,12 @@ def place(script, kit, array, folder, cell, labels=()):
             low, high = kit.snap(middle - 2 * half), kit.snap(middle + 2 * half)
         spines[net] = Rect(x - half, low, x + half, high)
 
-    # tap strips between blocks, each layer inset at the ends as in the ring, reach the rail's spine
-    rail = spines[array.rail]
+    # tap strips between blocks, each layer inset at the ends as in the ring, reach the body net's spine
+    body = spines[array.body]
     for centre in strips:
         for layer, width in strip:
             inset = kit.snap((band - width) / 2)
-            script.paint(layer, Rect(rail.x1 + inset, centre - width / 2, area.x2 - inset, centre + width / 2))
+            script.paint(layer, Rect(body.x1 + inset, centre - width / 2, area.x2 - inset, centre + width / 2))
 
     for rect in drops + list(spines.values()):
         script.paint(metal1, rect)

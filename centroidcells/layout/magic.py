@@ -35,10 +35,21 @@ def run_magic(kit, body, folder, name):
 
 
 def read_mag(path, unit_um):
-    """Paint rectangles of a .mag file by layer, in um."""
+    """Paint rectangles of a .mag file by layer, in um.
+
+    unit_um is the unit of a file at magscale 1 2, as the transistor generators write them; a file
+    with another magscale, or none (the SG13G2 MIM generator's), is scaled to match.
+    """
     layers = {}
     current = None
+    unit = unit_um * 2
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("magscale "):
+            fields = line.split()
+            if len(fields) != 3 or not all(field.isdigit() and int(field) > 0 for field in fields[1:]):
+                raise MagicError(f"{path}:{number}: unreadable magscale line: {line!r}")
+            unit = unit_um * 2 * int(fields[1]) / int(fields[2])
+            continue
         heading = re.fullmatch(r"<< (\S+) >>", line.strip())
         if heading:
             current = heading.group(1)
@@ -47,7 +58,7 @@ def read_mag(path, unit_um):
             fields = line.split()
             if len(fields) != 5:
                 raise MagicError(f"{path}:{number}: unreadable rect line: {line!r}")
-            x1, y1, x2, y2 = (int(value) * unit_um for value in fields[1:])
+            x1, y1, x2, y2 = (int(value) * unit for value in fields[1:])
             layers.setdefault(current, []).append(Rect(x1, y1, x2, y2))
     if not layers:
         raise MagicError(f"{path}: no paint found")

@@ -1,0 +1,57 @@
+import klayout.db as db
+import pytest
+
+from centroidcells.cells import grgc
+from centroidcells.layout import GENERATORS
+from centroidcells.layout.grgc import Wiring
+
+# nets that the benches probe on the extracted netlist, so they keep their names
+PROBED = {"n", "vr", "vm", "o1", "o1a", "tail"}
+
+
+def top_labels(gds, kit):
+    """Every first-metal label of the top cell, with whether first metal of the top cell lies under it."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == [grgc.CELL]
+    top = layout.cell(grgc.CELL)
+    text_layer = layout.find_layer(*kit.data["gds"]["metal1_label"])
+    metal_layer = layout.find_layer(*kit.data["gds"]["metal1"])
+    assert text_layer is not None and metal_layer is not None
+    metal = db.Region(top.shapes(metal_layer))
+    labels = {}
+    for shape in top.shapes(text_layer).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            labels.setdefault(shape.text_string, []).append(not (metal & probe).is_empty())
+    return labels, layout, top
+
+
+def test_ports_and_probed_nets_are_labelled_on_metal(kit, tmp_path, needs_magic):
+    gds = tmp_path / f"{grgc.CELL}.gds"
+    GENERATORS[grgc.CELL](kit, gds, tmp_path / "run")
+    labels, layout, top = top_labels(gds, kit)
+    assert set(grgc.PORTS) <= set(labels), sorted(labels)
+    assert PROBED <= set(labels), sorted(labels)
+    assert all(all(on_metal) for on_metal in labels.values()), labels
+    children = {layout.cell(index).name for index in top.each_child_cell()}
+    assert "matched_pair" in children
+
+
+def test_unknown_vm_generator_is_refused(kit, tmp_path):
+    kit.data["cells"][grgc.CELL]["vm_generator"] = "bandgap"
+    with pytest.raises(ValueError, match=f"{kit.name}: unknown V_M generator 'bandgap'"):
+        GENERATORS[grgc.CELL](kit, tmp_path / "bad.gds", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_wires_of_two_nets_too_close_fail(kit):
+    wiring = Wiring(kit)
+    space = kit.rules["metal2_space"]
+    first = wiring.track("n", 0.0, 0.0, 5.0)
+    wiring.track("vr", 2 * wiring.half + space, 1.0, 4.0)
+    wiring.check()
+    first.at = kit.snap(first.at + kit.grid)
+    with pytest.raises(ValueError, match="closer than the second metal spacing"):
+        wiring.check()
