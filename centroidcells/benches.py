@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 from .cells import mirror
@@ -6,6 +7,22 @@ from .netlist import environment
 
 # bench templates sit beside the package, so a patched copy of the project renders its own
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff"
+
+
+def locked_limit(kit, row, bound="max"):
+    """A limit of the locked specification, so that no bench types it a second time."""
+    path = LIMITS / f"{kit.name}.limits.toml"
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for entry in rows:
+        if entry.get("name") == row and bound in entry:
+            return entry[bound]
+    raise KeyError(f"{path}: no {bound} for row {row}")
+
+
+def copier_timing(values):
+    return {key: f"{value:g}" for key, value in values["timing"].items()}
 
 
 def context(kit, bench):
@@ -43,6 +60,23 @@ def context(kit, bench):
             "white_index": 60,
             "flicker_index": 20,
         }
+    if bench in ("memory", "compliance", "settle"):
+        values = kit.data["benches"]["copier"]
+        common = {"kit": kit, "ibias": f"{values['ibias']:g}", **copier_timing(values[bench])}
+        if bench == "memory":
+            return {**common, "currents": [f"{current:g}" for current in values["currents"]],
+                    "levels": [{"name": f"i{current * 1e6:g}u", "current": f"{current:g}"}
+                               for current in values["currents"]],
+                    "hold": "100 us", "limit": f"{locked_limit(kit, 'memory_error'):g}"}
+        if bench == "compliance":
+            window = values["window"]
+            return {**common, "current": f"{values['currents'][-1]:g}", "window": f"{window:g}",
+                    "window_na": f"{window * 1e9:g}"}
+        low, high = values["currents"][0], values["currents"][-1]
+        nudge = values["nudge"]
+        return {**common, "low": f"{low:g}", "high": f"{high:g}", "nudge_na": f"{nudge * 1e9:g}",
+                "copies": [{"name": "step", "current": f"{high:g}"},
+                           {"name": "nudge", "current": f"{high + nudge:g}"}]}
     raise KeyError(f"no bench context for {bench}")
 
 

@@ -10,7 +10,7 @@ from .layout import GENERATORS
 from .layout.magic import MagicError
 
 CELLS = tuple(GENERATORS)
-BENCHES = ("switch", "mirror", "grgc")
+BENCHES = ("switch", "mirror", "grgc", "memory", "compliance", "settle")
 
 
 def build(kit_name, cells, root):

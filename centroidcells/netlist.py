@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import array, grgc, mirror, pair
+from .cells import array, copier, grgc, mirror, pair
 from .layout import sample_switch
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -31,6 +31,8 @@ def context(kit, cell):
                 "singles": grgc.rename(singles, nets),
                 "bias": grgc.rename(array.instances(bias), nets),
                 "gain": grgc.rename(array.instances(gain), nets), "capacitors": capacitors}
+    if cell == copier.CELL:
+        return {"kit": kit, "ports": copier.PORTS, "mim": kit.device("mim"), "storage": copier.storage(kit)}
     raise KeyError(f"no netlist template context for {cell}")
 
 

@@ -8,7 +8,7 @@ Findings of the plan review
 ---------------------------
 
 Rows R1 to R10 come from the review of the plan, rows R11 to R16 from the further review of the SG13G2 copier change, and rows R17 to R21 from the review of the short T1.
-Of the tests and runs below, those of R4, R14 and R18 and the stage times of R6 exist, and those of R11, R12, R13, R19 and R21 in part.
+Of the tests and runs below, those of R2, R4, R12, R14, R16, R18 to R21 and the stage times of R6 exist, R1 at the copier's level, and those of R11 and R13 in part.
 The others wait for the cells and benches that they name.
 
 .. list-table::
@@ -25,7 +25,7 @@ The others wait for the cells and benches that they name.
        A window of 100 nA around the value at vdd/2 reports 0.37 V on SKY130 and 0.30 V on SG13G2 and passes, so the fault could never fail compliance.
      - The compliance figure is vdd when the output current at vdd/2 is more than 100 nA from zero, because the copier then holds no current.
      - The gain_stage_short_compliance fault, which must fail spec:compliance on both kits, and a bench case with the short drawn in the schematic.
-     - not built yet
+     - built for the copier: ``gain_stage_short_compliance`` fails ``copier_compliance`` on both kits, because the copier then holds nothing and the figure is vdd (doc/copier.rst); the channel's entry follows with the channel
    * - R2
      - Cutting T2 to a quarter of its width at most doubles its VDSsat (0.15 to 0.30 V on SKY130, 0.13 to 0.14 V in weak inversion on SG13G2).
        The lowest out stays at or below 0.55 V and the gain stage still regulates T2 in triode, which can leave compliance under 0.6 V.
@@ -33,7 +33,7 @@ The others wait for the cells and benches that they name.
        The entry is kept as specified and, if it is not caught, is listed in a pending row with its figure and analysis.
        T2 is never made smaller to catch the fault.
      - The cascode_quarter_w fault on both kits, with the predicted and the simulated faulted figure added to this row.
-     - not built yet
+     - built for the copier: headroom.py moves the lowest x by 0.015 to 0.025 V by (D.25) and by 0.002 to 0.003 V by the 1 % square law, and the faulted copier gives 0.132 to 0.184 V on SKY130 and 0.107 to 0.539 V on SG13G2 against 0.6 V, so the fault is not caught; it stays as specified in the pending rows ``KIT:faults:cascode_quarter_w`` (doc/copier.rst)
    * - R3
      - Mg is a PMOS, so the output current divided by the change of pd is negative.
        A negative figure defeats a row that has only a maximum, and sigma over mean turns negative.
@@ -102,8 +102,7 @@ The others wait for the cells and benches that they name.
      - The gain stage has two stages (a PMOS pair followed by an NMOS common source, Miller compensated) and a gain of several hundred.
        It holds V_N within 0.3 mV between copy and hold and is sized against sf_hot.
      - The memory bench at sf_hot and every corner, a bench that prints the change of V_N between copy and hold, and the phase margin of the nested loops at the worst corner.
-     - built for the grgc: the grgc bench on the extracted cell holds ``n`` within 27 uV on SG13G2 and 0.6 uV on SKY130 between copy and hold, with a stage gain of 1470 to 5170 and 52000 to 113000, and phase margins of 56 degrees or more in the gain-stage loop at every corner (doc/grgc.rst).
-       The memory bench of the copier remains.
+     - built for the grgc and the copier: the grgc bench holds ``n`` within 27 uV on SG13G2 and 0.6 uV on SKY130 between copy and hold, with phase margins of 56 degrees or more (doc/grgc.rst), and the copier's memory spread is at most 14.8 nA on SG13G2 and 27.6 nA on SKY130 at every corner, sf_hot included (doc/copier.rst)
    * - R13
      - The noise of the gain stage reaches pd multiplied by gds1/gm(Mg), about 1.1, and 17.3 pA/rtHz of stage noise gives 362 uV at ss_hot against the 300 uV limit.
        A check of g1 based on kT/C would still pass while the simulated g1 noise is 1249 uV.
@@ -131,7 +130,7 @@ The others wait for the cells and benches that they name.
        T2 is then in triode during that copy, and its gate moves 0.5 to 1.2 mV (input-referred) between copy and hold.
      - The gain of the two-stage gain stage adopted for R12 keeps V_N in place, and T2 may be lengthened slightly.
      - The memory bench at 1 uA and ff_hot.
-     - not built yet
+     - built for the copier: the memory bench at 1 uA and ff_hot is part of the 14.8 nA spread on SG13G2 (doc/copier.rst)
 
 The equations D.26 and D.48 are those of Large-Area Photosensing in CMOS, Appendix D.
 
@@ -167,19 +166,19 @@ Those runs were made outside the repository, and their figures stand as the revi
        The net is about +15 pA into g1 at 1 uA and -0.4 pA at 10 uA.
      - The leakage line names T1's gate current, the off switch and the dummy at each stored current and stays within 40 nA.
      - The copier memory bench at 100 us hold at every corner, and a leakage characterisation of g1 by term at 1 and 10 uA.
-     - in part: ``python -m centroidcells.leakage`` gives +13.4 pA into g1 at 1 uA and -3.7 pA at 10 uA at ff_hot, a spread of 27.4 nA of held current, checked against a 100 us transient within 1 % (doc/leakage.rst, ``tests/test_leakage.py``); the dummy gives 9.1 pA and the off switch 4.7 pA at 1 uA; the copier memory bench remains
+     - built: ``python -m centroidcells.leakage`` gives +13.4 pA into g1 at 1 uA and -3.7 pA at 10 uA at ff_hot, a spread of 27.4 nA, checked against a 100 us transient within 1 % (doc/leakage.rst); the copier's memory bench gives a hold drift of +0.78 and -5.50 nA at tt against +0.75 and -7.15 nA from the terms, and a memory spread of at most 14.8 nA at every corner (doc/copier.rst)
    * - R20
      - With the real V_M, x minus V_M at 1 uA and ff_hot is 52 mV, so T2 is deeper in triode during that copy than the plan said, at a cost under 1 nA because T1 is saturated there.
      - The plan's figure is corrected and the case of R16 stays.
      - The memory bench at 1 uA and ff_hot.
-     - not built yet
+     - built for the copier: the memory spread at ff_hot on SG13G2 is 14.8 nA, 1 uA included (doc/copier.rst)
    * - R21
      - The copy loop is underdamped at ss_cold, with gm1 Ron of 8.1, and a 1 to 10 uA step overshoots by 0.74 to 1.4 uA before it settles to 10 nA in 204 ns.
      - The phase margin of the nested loops is checked at ss_cold with the real stage and the extracted switch, and the switch may be widened only if the leakage line of R19 still holds.
      - The settle bench and an AC loop run of the copier at ss_cold.
-     - in part: the grgc bench opens the copy loop through the extracted grgc and the sample switch onto an ideal 2 pF and finds 82 degrees of phase margin at ss_cold on SG13G2 and 89 degrees on SKY130 (doc/grgc.rst); the settle bench of the copier remains
+     - built: the grgc bench finds 82 degrees of copy-loop margin at ss_cold on SG13G2 and 89 degrees on SKY130 (doc/grgc.rst), and the copier's settle bench settles to the band of 10 nA within 205 to 319 ns on SKY130 and 383 to 493 ns on SG13G2 at every corner, ss_cold included; the NMOS switch is kept (doc/copier.rst)
 
-The rows that remain for the copier are R1, R2, R16, R20 and the memory bench of R12, R19 and R21, with D4 to D8.
+The copier's rows are covered by the copier benches (doc/copier.rst); R2 stays open as a fault that is not caught, and D8 waits for the noise bench.
 
 Second review of the plan
 -------------------------
@@ -250,18 +249,18 @@ Its verdict was to build the transmission gate on SG13G2 only, keep SKY130 NMOS-
        The 2/4 um gate spreads the stored current by 3.5 nA at 50 ps of skew and by 40 nA at 1 ns, while the NMOS switch stays under 6 nA even at 1 ns.
      - At most 50 ps of skew between ``cp`` and ``cpb`` at the cell, and benches that drive both edges at the same instant, with no gap between them.
      - The copier and channel benches.
-     - not built yet, listed in ``signoff/pending``
+     - closed: the 1.0/0.13 um NMOS switch meets its bound with the generated copy range, so no transmission gate is built and the skew rule does not apply; the benches drive ``cp`` and ``cpb`` from the same instant (doc/copier.rst)
    * - D5
      - No budget line covers leakage into ``g1`` during hold.
        On SG13G2 at ff_hot with ``g1`` at 0.19 V it is 14 pA with the 1 um NMOS and 85 pA with the 2/4 um gate, mostly gate tunnelling from the clock lines and PMOS junction leakage, which is a spread of about 10 and 45 nA over 100 us (estimate from DC runs).
      - A droop line in the error budget.
      - The copier's memory bench at 100 us hold, every corner.
-     - not built yet, listed in ``signoff/pending``
+     - built: the leakage line is in doc/leakage.rst (27.4 nA at ff_hot against a 40 nA line), and the copier's memory bench holds 100 us at every corner (largest drift 16.0 nA on SG13G2, doc/copier.rst)
    * - D6
      - Charge injection above that of an ideal switch, with no skew, is at most 1.3 nA for the SG13G2 gate over five corners, and 4.0 nA (1.5 um) or 7.4 nA (2 um) for the SKY130 NMOS at ff_hot.
      - none, the case confirms the sizes
      - The copier's memory bench.
-     - not built yet
+     - built: the memory bench prints the spread of the error averaged over 2 to 3 us, at most 6.9 nA on SG13G2 and 16.3 nA on SKY130 (doc/copier.rst)
    * - D7
      - T1 of 6/6 um on SG13G2 (2.24 nm oxide) draws 190 pA of gate current at tt and 1.7 nA at ff_hot.
        In a 100 us hold the memory spread is then 256 nA at tt and 1333 nA at ff_hot with any switch, against the 100 nA limit.
@@ -272,7 +271,7 @@ Its verdict was to build the transmission gate on SG13G2 only, keep SKY130 NMOS-
      - The kT/Cs noise is about 50 uV at 85 C whatever the on-resistance, and the PMOS junctions add about 2 fF to the 2 pF (estimate).
      - The copy-phase ``.noise`` run that sizes the ``g1`` noise source is run again with the transmission gate.
      - The noise bench.
-     - not built yet
+     - not built yet: the noise bench and its copy-phase ``.noise`` run follow with the channel; with the NMOS switch kept, no PMOS junctions are added to g1
    * - D9
      - None of the four dummies has drain, gate and source on one net, so LVS compares each one and a deleted dummy fails LVS on either kit.
        The PMOS body must extract to ``vdd`` through the n-tap ring.

@@ -1,0 +1,325 @@
+copier
+======
+
+The copier is the switched-current memory of the channel: the grgc cell (doc/grgc.rst), the sample switch from ``g1`` to ``x`` (doc/sample_switch.rst) and the storage capacitor Cs of 2 pF on ``g1``.
+In the copy phase ``cp`` is high, the switch joins the gate of T1 to ``x``, and the loop sets ``g1`` so that T1 sinks the current fed into ``x``.
+When ``cp`` falls and ``cpb`` rises, Cs holds ``g1``, and in hold the copier sinks the stored current from ``x`` at whatever voltage ``x`` then has.
+The gain stage of the grgc holds the drain of T1 at V_M in both phases, so the held current does not depend on ``x`` until T2 runs out of room.
+
+Cs is drawn as two equal MIM units in parallel (cap_mim_m3_1 of 22.4 x 22.4 um on SKY130, cap_cmim of 25.8 x 25.8 um on SG13G2), in a corner of the cell away from ``cp`` and ``cpb``.
+The sample switch is an NMOS at the kit's minimum length with a half-size dummy on each side (1.5/0.15 um on SKY130, 1.0/0.13 um on SG13G2).
+A closed p+ ring on ``vss`` surrounds the cell.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - x
+     - inout
+     - input current in the copy phase, held current in hold
+   * - cp, cpb
+     - input
+     - copy phase and its complement, for the switch and its dummies
+   * - ibias
+     - input
+     - bias current of the gain stage, 1 uA sunk by the testbench
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V on SKY130, 1.08 to 1.32 V on SG13G2
+
+``g1`` is labelled in the top cell for the benches.
+
+Phases
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - cp
+     - x
+     - time (memory bench)
+   * - copy
+     - 1
+     - fed by the stored current
+     - 0 to 1 us
+   * - switch opens
+     - falls in 2 ns, cpb rises with it
+     - floating
+     - 1 to 1.005 us
+   * - hold
+     - 0
+     - held at vdd/2 by the testbench
+     - from 1.005 us
+   * - read
+     - 0
+     - held at vdd/2
+     - averaged over 100 to 101 us
+
+Sample switch on SG13G2
+-----------------------
+
+With the copy range of ``x`` taken from the DC sweep of T1 (0.193 to 0.502 V on SG13G2, ``centroidcells/kits/sg13g2_copy_range.toml``), the 1.0/0.13 um NMOS switch meets its own 72 kohm stretch bound at every corner, at worst 66.7 kohm at ss_cold.
+The copy loop through it has a phase margin of 82 degrees at ss_cold (doc/grgc.rst), and the copier settles within the settling row at every corner (below).
+The NMOS switch is therefore kept, and the transmission gate of the switch review (doc/design_review.rst, D1) is not built.
+With one NMOS switch and its two dummies driven by ``cp`` and ``cpb`` from the same instant, the skew rule of D4 has nothing to constrain.
+
+Testbenches
+-----------
+
+Three benches run on the extracted copier at every corner, with the input current and the hold bias of ``x`` from ideal sources (``benches/memory.sp.j2``, ``compliance.sp.j2``, ``settle.sp.j2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - memory.error_na
+     - four copiers store 1, 2, 5 and 10 uA; the held minus copied current is read as the current of the source that holds ``x`` at vdd/2, averaged over 100 to 101 us; the figure is its peak-to-peak spread
+   * - memory.injection_na
+     - the spread of the same error averaged over 2 to 3 us, which holds the charge injection and the step of ``n`` when ``x`` moves to vdd/2
+   * - memory.drift_na
+     - the largest change of the error between 2 to 3 us and 100 to 101 us, which holds the leakage into ``g1`` and any slow settling of the loop
+   * - compliance.headroom_v
+     - 10 uA stored, then ``x`` ramped in hold from vdd/2 down to vss in 20 us and up to vdd in 40 us; the larger of the lowest ``x`` and vdd less the highest ``x`` at which the held current stays within 100 nA of its value at vdd/2, or vdd when that value is more than 100 nA from 10 uA
+   * - compliance.rout_mohm
+     - small-signal resistance at ``x`` = vdd/2 of a second copier in hold whose ``g1`` is held where the first one stored it
+   * - settle.settle_ns
+     - after a copy of 1 uA, the stored current steps to 10 uA at the start of the next copy phase; the time until ``g1`` stays within the band by which a 10 nA change of the input moves it, read against a second copier fed 10.01 uA
+
+The rows ``copier_memory_error`` (100 nA), ``copier_memory_mismatch`` (the same over 40 fixed-seed samples at tt, every sample) and ``copier_compliance`` (0.6 V) are binding own rows of ``signoff/KIT.toml``, held to the limits of the channel's memory and compliance rows.
+The held output resistance (50 Mohm), the settling time (1000 ns) and the memory error at the stretch supply (1.4 V on SKY130, 1.0 V on SG13G2) are stretch rows.
+
+Figures
+-------
+
+The tables give the extracted figures of ``signoff run signoff/KIT.toml`` on the commit that adds this page.
+The binding rows come from ``build/signoff/KIT/spec/values.csv`` and the injection and drift from the memory bench's printout in the same run.
+
+SKY130 at 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - memory spread (nA)
+     - injection spread (nA)
+     - largest drift (nA)
+     - compliance (V)
+     - held resistance (Gohm)
+     - settling (ns)
+   * - tt
+     - 2.4
+     - 10.8
+     - 14.7
+     - 0.148
+     - 191
+     - 237
+   * - tt_cold
+     - 0.1
+     - 16.3
+     - 18.4
+     - 0.128
+     - 188
+     - 285
+   * - tt_hot
+     - 22.9
+     - 7.5
+     - 34.3
+     - 0.168
+     - 188
+     - 277
+   * - ss_cold
+     - 0.6
+     - 15.4
+     - 17.0
+     - 0.128
+     - 196
+     - 206
+   * - ss_hot
+     - 18.9
+     - 8.8
+     - 31.2
+     - 0.172
+     - 195
+     - 319
+   * - ff_cold
+     - 3.3
+     - 14.4
+     - 19.9
+     - 0.124
+     - 181
+     - 277
+   * - ff_hot
+     - 27.6
+     - 5.8
+     - 37.7
+     - 0.164
+     - 181
+     - 236
+   * - sf_cold
+     - 3.3
+     - 12.4
+     - 17.6
+     - 0.124
+     - 187
+     - 292
+   * - sf_hot
+     - 24.2
+     - 5.6
+     - 33.6
+     - 0.164
+     - 188
+     - 280
+   * - fs_cold
+     - 1.3
+     - 15.7
+     - 19.1
+     - 0.128
+     - 189
+     - 280
+   * - fs_hot
+     - 21.1
+     - 9.7
+     - 34.7
+     - 0.168
+     - 187
+     - 273
+
+SG13G2 at 1.08 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - memory spread (nA)
+     - injection spread (nA)
+     - largest drift (nA)
+     - compliance (V)
+     - held resistance (Gohm)
+     - settling (ns)
+   * - tt
+     - 2.6
+     - 5.5
+     - 5.5
+     - 0.126
+     - 1.07
+     - 383
+   * - tt_cold
+     - 3.0
+     - 5.7
+     - 6.9
+     - 0.096
+     - 0.809
+     - 491
+   * - tt_hot
+     - 2.5
+     - 5.2
+     - 4.6
+     - 0.161
+     - 1.32
+     - 449
+   * - ss_cold
+     - 2.3
+     - 5.0
+     - 2.8
+     - 0.101
+     - 1
+     - 460
+   * - ss_hot
+     - 2.3
+     - 4.8
+     - 2.3
+     - 0.169
+     - 1.69
+     - 479
+   * - ff_cold
+     - 13.0
+     - 6.9
+     - 15.8
+     - 0.093
+     - 0.679
+     - 481
+   * - ff_hot
+     - 14.8
+     - 4.9
+     - 16.0
+     - 0.539
+     - 1.02
+     - 410
+   * - sf_cold
+     - 2.2
+     - 5.7
+     - 4.7
+     - 0.099
+     - 0.641
+     - 407
+   * - sf_hot
+     - 2.0
+     - 5.2
+     - 3.5
+     - 0.163
+     - 1.24
+     - 447
+   * - fs_cold
+     - 6.3
+     - 5.6
+     - 10.0
+     - 0.096
+     - 0.821
+     - 493
+   * - fs_hot
+     - 5.8
+     - 4.9
+     - 5.0
+     - 0.155
+     - 1.26
+     - 453
+
+Every binding row is met at every corner on both kits: the memory spread is at most 27.6 nA on SKY130 (ff_hot) and 14.8 nA on SG13G2 (ff_hot) against 100 nA, and the compliance figure at most 0.172 V and 0.539 V against 0.6 V (the latter explained below).
+Over 40 fixed-seed samples at tt the memory spread stays at or below 9.9 nA on SKY130 and 4.3 nA on SG13G2.
+At the stretch supplies (1.4 V on SKY130, 1.0 V on SG13G2) it is at most 22.9 nA and 15.9 nA.
+The held output resistance is 181 Gohm or more on SKY130 and 0.64 Gohm or more on SG13G2, and the copier settles within 319 ns and 493 ns.
+
+The compliance figure on SG13G2 at ff_hot (0.539 V, and 0.499 V in the same run at 1.0 V) is set on the way up, and it is the trace of the way down.
+The sweep starts at vdd/2, goes down to vss and then up to vdd, so the top half is measured after ``x`` has spent several microseconds near vss.
+There the open sample switch has ``g1`` (about 0.37 V) on one side and ``x`` near 0 V on the other, and at the hot fast corners its subthreshold current discharges ``g1`` by about 1 mV.
+When ``x`` is back above vdd/2 the held current is about 100 nA lower than before, flat from there to vdd, and just outside the window.
+A run of the schematic at ff_hot (``x`` against the held current, printed from the bench) shows the current within 5 nA down to ``x`` = 0.2 V, the collapse below, and the 101 to 102 nA offset on the whole way up.
+On the way down the figure is at most 0.179 V in every run of both kits.
+The copier in the channel never takes ``x`` to vss, but a deep excursion of the output costs the stored current on SG13G2 at hot corners, which the memory bench (``x`` at vdd/2) does not see.
+
+The hold drift at 1 and 10 uA compares with the leakage characterisation of ``g1`` (doc/leakage.rst) at tt on SG13G2: +0.78 nA and -5.50 nA in the memory bench against +0.75 nA and -7.15 nA from the leakage terms.
+The characterisation holds V_M at 0.08 V, where the copier's generator gives 0.107 V at tt, which puts ``g1`` lower at 10 uA and reduces the gate current of T1.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - result
+   * - gain_stage_short_compliance
+     - ``tests/faults/gain_stage_short_lvs.patch``: ``vr`` wired to ``n`` in the grgc generator
+     - caught on both kits: T2 then has no gate drive, the copier holds nothing, and the compliance figure is vdd
+   * - cascode_quarter_w
+     - ``tests/faults/cascode_quarter_w.patch``: T2 cut to 5/0.5 um in the kit data
+     - not caught on either kit; listed in ``signoff/pending``
+
+The quarter-width cascode was analysed with headroom.py before it was run.
+At tt with the fitted laws, (D.25) moves the lowest ``x`` from 0.215 to 0.230 V on SKY130 and from 0.175 to 0.200 V on SG13G2, and the square-law circuit with the 1 % definition moves it from 0.077 to 0.079 V and from 0.107 to 0.110 V, because the gain stage drives the narrower T2 harder and keeps it conducting in triode.
+The faulted copier gives 0.132 to 0.184 V on SKY130 and 0.107 to 0.539 V on SG13G2 over the corners, against the 0.6 V limit, and the SG13G2 worst case is the same trace of the excursion to vss as without the fault.
+T2 is not made smaller, and no bench is changed, to catch it.
+
+Not met
+-------
+
+The cascode_quarter_w fault is not caught (pending rows ``sky130:faults:cascode_quarter_w`` and ``sg13g2:faults:cascode_quarter_w``).
+Nothing else of the copier is open.
