@@ -29,9 +29,10 @@ $(addprefix build-,$(KITS)): build-%: venv
 signoff: $(addprefix signoff-,$(KITS))
 
 # signoff ends on SIGNOFF FAIL or ERROR with a non-zero exit, which stops make
+# the stage line gives wall time and the core-seconds of signoff and every tool it starts
 $(addprefix signoff-,$(KITS)): signoff-%: build-%
-	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
-	echo "stage signoff $*: $$(( $$(date +%s) - start )) s"; exit $$status
+	@TIMEFORMAT="stage signoff $*: %0R s wall, %0U s user, %0S s sys"; \
+	time { signoff run signoff/$*.toml; status=$$?; }; exit $$status
 
 pytest: venv
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
