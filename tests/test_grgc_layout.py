@@ -1,37 +1,19 @@
-import klayout.db as db
 import pytest
 
 from centroidcells.cells import grgc
 from centroidcells.layout import GENERATORS
 from centroidcells.layout.grgc import Wiring
 
+from conftest import top_labels
+
 # nets that the benches probe on the extracted netlist, so they keep their names
 PROBED = {"n", "vr", "vm", "o1", "o1a", "tail"}
-
-
-def top_labels(gds, kit):
-    """Every first-metal label of the top cell, with whether first metal of the top cell lies under it."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [cell.name for cell in layout.top_cells()] == [grgc.CELL]
-    top = layout.cell(grgc.CELL)
-    text_layer = layout.find_layer(*kit.data["gds"]["metal1_label"])
-    metal_layer = layout.find_layer(*kit.data["gds"]["metal1"])
-    assert text_layer is not None and metal_layer is not None
-    metal = db.Region(top.shapes(metal_layer))
-    labels = {}
-    for shape in top.shapes(text_layer).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            labels.setdefault(shape.text_string, []).append(not (metal & probe).is_empty())
-    return labels, layout, top
 
 
 def test_ports_and_probed_nets_are_labelled_on_metal(kit, tmp_path, needs_magic):
     gds = tmp_path / f"{grgc.CELL}.gds"
     GENERATORS[grgc.CELL](kit, gds, tmp_path / "run")
-    labels, layout, top = top_labels(gds, kit)
+    labels, layout, top = top_labels(gds, kit, grgc.CELL)
     assert set(grgc.PORTS) <= set(labels), sorted(labels)
     assert PROBED <= set(labels), sorted(labels)
     assert all(all(on_metal) for on_metal in labels.values()), labels

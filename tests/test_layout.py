@@ -1,36 +1,18 @@
-import klayout.db as db
 import pytest
 
 from centroidcells.layout import sample_switch
 
+from conftest import top_labels
+
 PORTS = {"g1", "x", "cp", "cpb", "vss"}
-
-
-def top_labels(gds, kit):
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    assert [cell.name for cell in tops] == ["sample_switch"]
-    top = tops[0]
-    text_layer = layout.find_layer(*kit.data["gds"]["metal1_label"])
-    metal_layer = layout.find_layer(*kit.data["gds"]["metal1"])
-    assert text_layer is not None and metal_layer is not None
-    metal = db.Region(top.shapes(metal_layer))
-    labels = {}
-    for shape in top.shapes(text_layer).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            on_metal = not (metal & db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
-            labels[shape.text_string] = on_metal
-    return labels, layout, top
 
 
 def test_layout_carries_every_port_on_metal(kit, tmp_path, needs_magic):
     gds = tmp_path / "sample_switch.gds"
     sample_switch.generate(kit, gds, tmp_path / "run")
-    labels, layout, top = top_labels(gds, kit)
+    labels, layout, top = top_labels(gds, kit, "sample_switch")
     assert set(labels) == PORTS
-    assert all(labels.values()), labels
+    assert all(all(on_metal) for on_metal in labels.values()), labels
     children = sorted(layout.cell(i).name for i in top.each_child_cell())
     assert children == ["sample_switch_dummy", "sample_switch_main"]
     assert sum(1 for _ in top.each_inst()) == 3

@@ -1,7 +1,6 @@
 import dataclasses
 import re
 
-import klayout.db as db
 import pytest
 
 from centroidcells import netlist, sim
@@ -10,6 +9,8 @@ from centroidcells.kits import SizeError
 from centroidcells.layout import GENERATORS
 from centroidcells.layout.array import place
 from centroidcells.layout.magic import Script
+
+from conftest import top_labels
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u? l=([\d.]+)u?$")
 
@@ -158,19 +159,9 @@ def test_mirror_declares_its_ring(kit, cell):
 def test_mirror_ports_on_metal_in_top_cell(kit, cell, tmp_path, needs_magic):
     gds = tmp_path / f"{cell}.gds"
     GENERATORS[cell](kit, gds, tmp_path / "run")
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [top.name for top in layout.top_cells()] == [cell]
-    top = layout.top_cells()[0]
-    metal = db.Region(top.shapes(layout.find_layer(*kit.data["gds"]["metal1"])))
-    labels = {}
-    for shape in top.shapes(layout.find_layer(*kit.data["gds"]["metal1_label"])).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            labels[shape.text_string] = not (metal & probe).is_empty()
+    labels, layout, top = top_labels(gds, kit, cell)
     assert set(labels) == set(mirror.ports(cell))
-    assert all(labels.values()), labels
+    assert all(all(on_metal) for on_metal in labels.values()), labels
     units, dummies = COUNTS[cell[:-2]]
     assert sum(1 for _ in top.each_inst()) == units + dummies
 

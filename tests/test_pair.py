@@ -1,7 +1,6 @@
 import dataclasses
 import re
 
-import klayout.db as db
 import pytest
 
 from centroidcells import netlist
@@ -10,6 +9,8 @@ from centroidcells.cells.array import Array, Block, Unit, centroid_offset, insta
 from centroidcells.layout import GENERATORS
 from centroidcells.layout.array import place
 from centroidcells.layout.magic import Script
+
+from conftest import top_labels
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u? l=([\d.]+)u?$")
 CELL = "matched_pair"
@@ -92,17 +93,7 @@ def test_pair_declares_its_ring(kit):
 def test_pair_ports_on_metal_in_top_cell(kit, tmp_path, needs_magic):
     gds = tmp_path / f"{CELL}.gds"
     GENERATORS[CELL](kit, gds, tmp_path / "run")
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [top.name for top in layout.top_cells()] == [CELL]
-    top = layout.top_cells()[0]
-    metal = db.Region(top.shapes(layout.find_layer(*kit.data["gds"]["metal1"])))
-    labels = {}
-    for shape in top.shapes(layout.find_layer(*kit.data["gds"]["metal1_label"])).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            labels[shape.text_string] = not (metal & probe).is_empty()
+    labels, layout, top = top_labels(gds, kit, CELL)
     assert set(labels) == set(pair.ports())
-    assert all(labels.values()), labels
+    assert all(all(on_metal) for on_metal in labels.values()), labels
     assert sum(1 for _ in top.each_inst()) == 12

@@ -1,8 +1,11 @@
 from dataclasses import dataclass
 
 from ..cells.array import check
+from pathlib import Path
+
 from .geometry import Rect, bounding
-from .magic import MagicError, make_devices
+from .magic import MagicError, Script, make_devices, run_magic
+from .ring import draw_ring
 
 
 @dataclass
@@ -142,3 +145,19 @@ def place(script, kit, array, folder, cell, labels=()):
         script.line("port make")
 
     return Placed(bounding(devices + wires + list(spines.values())), spines)
+
+
+def generate_cell(kit, gds, folder, cell, array, ports, rings):
+    """A cell that is one array in its rings: the ring's net is the array's body, whose spine runs on to it."""
+    script = Script(kit)
+    script.start(cell)
+    placed = place(script, kit, array, folder, cell, labels=[port for port in ports if port != array.body])
+    spine = placed.spines[array.body]
+    for kind in rings:
+        outer = draw_ring(script, kit, kind, placed.inner, array.body)
+        band = max(width for _, width in kit.ring(kind)["layers"])
+        centre = outer.grown(-band / 2)
+        script.paint(kit.layers["metal1"], Rect(spine.x1, centre.y1, spine.x2, centre.y2))
+    script.write_gds(Path(gds).resolve())
+    run_magic(kit, script.text(), folder, cell)
+    return Path(gds)
