@@ -3,7 +3,6 @@ sample_switch
 
 The sample switch joins the gate of the copier's storage transistor T1 (net ``g1``, with the 2 pF storage capacitor) to the copier input ``x`` while ``cp`` is high.
 It is an NMOS switch at the kit's minimum length with a dummy on each side.
-On SG13G2 this switch cannot serve the copier at the top of the copy range, and a transmission gate has been proposed in its place (doc/design_review.rst, D1).
 Each dummy has exactly half the switch's width, its drain and source tied together (one dummy on ``g1``, one on ``x``) and its gate on ``cpb``.
 When ``cp`` falls and ``cpb`` rises, each dummy takes up the half of the channel charge and the overlap charge that the switch releases on its side.
 
@@ -61,10 +60,11 @@ Sizes are read from ``centroidcells/kits/KIT.toml`` by both the netlist template
 Figures
 -------
 
-The figures below come from ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on commit b578d46, on the extracted cell at the eleven locked corners at minimum supply (1.62 V and 1.08 V).
+The figures below come from ``signoff run signoff/sg13g2.toml`` and ``signoff sim signoff/sky130.toml switch`` on the commit that adds the copier, on the extracted cell at the eleven locked corners at minimum supply (1.62 V and 1.08 V).
 The switch bench (``benches/switch.sp.j2``) measures the on-resistance with ``g1`` held 1 mV above ``x`` at five points of the copy range of ``x`` and reports the largest.
 It also lets ``cp`` fall and ``cpb`` rise in 2 ns with 2 pF on ``g1`` and ``x`` held at either end of the copy range, and reports the larger step of ``g1`` (the pedestal).
-The copy range is the span of the gate voltage of T1 over all corners, 0.43 to 0.69 V on SKY130 and 0.19 to 0.68 V on SG13G2, and the bench applies the whole span at every corner, which is pessimistic at a corner whose own range is narrower.
+The copy range is the span of the gate voltage of T1 with its drain at V_M over all corners and over 1 and 10 uA, from the DC sweep that ``python -m centroidcells.copyrange`` writes into ``centroidcells/kits/KIT_copy_range.toml``: 0.429 to 0.686 V on SKY130 and 0.193 to 0.502 V on SG13G2.
+The bench applies the whole span at every corner, which is pessimistic at a corner whose own range is narrower.
 
 .. list-table::
    :header-rows: 1
@@ -79,23 +79,22 @@ The copy range is the span of the gate voltage of T1 over all corners, 0.43 to 0
      - 30.46
      - 27.14
    * - wiring capacitance (fF)
-     - 1.89
+     - 1.89 (commit b578d46)
      - 1.29
    * - on-resistance, worst corner (kohm)
-     - 12.1 (fs_cold)
-     - 87 448 (ss_cold)
+     - 11.2 (fs_cold)
+     - 66.7 (ss_cold)
    * - on-resistance, best corner (kohm)
-     - 2.77 (sf_hot)
-     - 77.9 (ff_hot)
+     - 2.70 (sf_hot)
+     - 5.63 (ff_hot)
    * - pedestal on 2 pF, over the corners (uV)
      - 70 to 89
      - 55 to 58
 
 The own stretch row ``switch_on_resistance`` bounds the on-resistance at 72 kohm, the value at which the switch and 2 pF alone settle to 0.1 % within the 1000 ns of the specification's settling row.
-SKY130 meets it at every corner.
-SG13G2 misses it at every corner, because at 1.08 V the NMOS switch has almost no gate drive when ``x`` sits at the top of the copy range.
-The 87 Mohm at ss_cold is an upper bound, since ``x`` does not reach 0.68 V at that corner, but the review of the switch found 3.7 Mohm at ss_hot, where its test circuit put ``x`` at 0.71 V.
-This is listed in ``signoff/pending`` and in doc/design_review.rst (D1), where a transmission gate is proposed.
+Both kits meet it at every corner.
+An earlier copy range of SG13G2 (0.19 to 0.68 V, from the operating-point table of T1 at 6/6 um) put ``x`` where the NMOS has almost no gate drive at 1.08 V, and the switch missed the bound by far (87 Mohm at ss_cold, signoff run on commit b578d46).
+With T1 at 2/0.5 um the top of the range is 0.50 V, the NMOS switch is kept, and the transmission gate proposed in doc/design_review.rst (D1) is not built (doc/copier.rst).
 
 The on-resistance is cross-checked by ``tests/test_switch_bench.py``, which takes the pole of the closed switch with 2 pF from an AC run of the schematic at the typical corner and compares the resistance it implies with the bench's figure (within 10 %).
 
