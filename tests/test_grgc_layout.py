@@ -29,7 +29,7 @@ def test_unknown_vm_generator_is_refused(kit, tmp_path):
 
 
 def test_wires_of_two_nets_too_close_fail(kit):
-    wiring = Wiring(kit)
+    wiring = Wiring(kit, "grgc")
     space = kit.rules["metal2_space"]
     first = wiring.track("n", 0.0, 0.0, 5.0)
     wiring.track("vr", 2 * wiring.half + space, 1.0, 4.0)

@@ -6,9 +6,9 @@ from ..cells import copier, grgc
 from . import grgc as grgc_layout
 from . import sample_switch as switch_layout
 from .geometry import Rect, bounding
-from .grgc import LANDING, PLATE_WIRE, Wiring, layer, read_plates, ring_centre, stack
 from .magic import MagicError, Script, make_devices, run_magic
 from .ring import draw_ring
+from .wiring import LANDING, PLATE_WIRE, Wiring, layer, read_plates, ring_centre, stack
 
 CELL = copier.CELL
 UNIT = f"{CELL}_cs"
@@ -76,7 +76,7 @@ def generate(kit, gds, folder):
 
     gap = kit.rules["device_gap"]
     metal1 = kit.layers["metal1"]
-    wiring = Wiring(kit)
+    wiring = Wiring(kit, CELL)
     half, pitch, edge = wiring.half, wiring.pitch, wiring.edge
 
     # the switch west of the grgc, mirrored so that its g1 side faces the grgc, on the line of the grgc's g1 pin
