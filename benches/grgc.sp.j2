@@ -55,11 +55,12 @@ repeat {{ steps }}
 end
 set gate_{{ level.name }} = $gate
 echo "gate_{{ level.name }} = $gate"
-let hold = v(xdut.n)
+* n is carried to the next analysis as its small offset from V_M, because text keeps only six digits
+let hold = 1000 * (v(xdut.n) - v(xdut.vm))
 set held = $&hold
 alter vx dc = $gate_{{ level.name }}
 op
-let change = 1000 * abs(v(xdut.n) - $held)
+let change = abs(1000 * (v(xdut.n) - v(xdut.vm)) - $held)
 set change_{{ level.name }} = $&change
 echo "vn_change_{{ level.name }}_mv = $&change"
 alter vx dc = $middle_x

@@ -102,7 +102,7 @@ The others wait for the cells and benches that they name.
      - The gain stage has two stages (a PMOS pair followed by an NMOS common source, Miller compensated) and a gain of several hundred.
        It holds V_N within 0.3 mV between copy and hold and is sized against sf_hot.
      - The memory bench at sf_hot and every corner, a bench that prints the change of V_N between copy and hold, and the phase margin of the nested loops at the worst corner.
-     - built for the grgc and the copier: the grgc bench holds ``n`` within 27 uV on SG13G2 and 0.6 uV on SKY130 between copy and hold, with phase margins of 56 degrees or more (doc/grgc.rst), and the copier's memory spread is at most 14.8 nA on SG13G2 and 27.6 nA on SKY130 at every corner, sf_hot included (doc/copier.rst)
+     - built for the grgc and the copier: the grgc bench holds ``n`` within 26 uV on SG13G2 and 0.12 uV on SKY130 between copy and hold, with phase margins of 56 degrees or more (doc/grgc.rst), and the copier's memory spread is at most 14.8 nA on SG13G2 and 27.6 nA on SKY130 at every corner, sf_hot included (doc/copier.rst)
    * - R13
      - The noise of the gain stage reaches pd multiplied by gds1/gm(Mg), about 1.1, and 17.3 pA/rtHz of stage noise gives 362 uV at ss_hot against the 300 uV limit.
        A check of g1 based on kT/C would still pass while the simulated g1 noise is 1249 uV.

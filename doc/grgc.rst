@@ -123,6 +123,7 @@ Figures
 -------
 
 The tables give the extracted figures of ``signoff run signoff/KIT.toml`` on the commit that adds this page, read from ``build/signoff/KIT/spec/values.csv``.
+The change of ``n`` comes from ``signoff sim signoff/KIT.toml grgc`` on the commit that carries ``n`` between analyses as its offset from V_M; before it, six printed digits of ``n`` itself limited that column to 0.1 uV.
 
 SKY130 at 1.62 V:
 
@@ -138,7 +139,7 @@ SKY130 at 1.62 V:
      - output resistance (Gohm)
      - noise at n, 1 MHz (nV/rtHz)
    * - tt
-     - 0.45
+     - 0.069
      - 64.6
      - 89.9
      - 64593
@@ -146,7 +147,7 @@ SKY130 at 1.62 V:
      - 448
      - 113.3
    * - tt_cold
-     - 0.40
+     - 0.043
      - 61.8
      - 89.6
      - 85255
@@ -154,7 +155,7 @@ SKY130 at 1.62 V:
      - 435
      - 88.2
    * - tt_hot
-     - 0.54
+     - 0.106
      - 65.5
      - 89.9
      - 54838
@@ -162,7 +163,7 @@ SKY130 at 1.62 V:
      - 434
      - 132.2
    * - ss_cold
-     - 0.38
+     - 0.038
      - 62.8
      - 88.8
      - 97772
@@ -170,7 +171,7 @@ SKY130 at 1.62 V:
      - 474
      - 87.2
    * - ss_hot
-     - 0.22
+     - 0.096
      - 66.5
      - 89.7
      - 57658
@@ -178,7 +179,7 @@ SKY130 at 1.62 V:
      - 471
      - 129.5
    * - ff_cold
-     - 0.40
+     - 0.048
      - 60.4
      - 90.0
      - 77082
@@ -186,7 +187,7 @@ SKY130 at 1.62 V:
      - 396
      - 88.9
    * - ff_hot
-     - 0.47
+     - 0.116
      - 64.2
      - 90.2
      - 52344
@@ -194,7 +195,7 @@ SKY130 at 1.62 V:
      - 397
      - 134.5
    * - sf_cold
-     - 0.26
+     - 0.047
      - 61.9
      - 90.0
      - 112834
@@ -202,7 +203,7 @@ SKY130 at 1.62 V:
      - 428
      - 88.2
    * - sf_hot
-     - 0.10
+     - 0.112
      - 65.5
      - 90.2
      - 57500
@@ -210,7 +211,7 @@ SKY130 at 1.62 V:
      - 434
      - 132.1
    * - fs_cold
-     - 0.49
+     - 0.038
      - 61.7
      - 88.2
      - 74127
@@ -218,7 +219,7 @@ SKY130 at 1.62 V:
      - 439
      - 88.2
    * - fs_hot
-     - 0.37
+     - 0.102
      - 65.4
      - 89.7
      - 53189
@@ -240,7 +241,7 @@ SG13G2 at 1.08 V:
      - output resistance (Gohm)
      - noise at n, 1 MHz (nV/rtHz)
    * - tt
-     - 7.70
+     - 7.952
      - 58.1
      - 89.8
      - 1855
@@ -248,7 +249,7 @@ SG13G2 at 1.08 V:
      - 1.07
      - 92.3
    * - tt_cold
-     - 3.96
+     - 3.994
      - 59.1
      - 87.6
      - 2121
@@ -256,7 +257,7 @@ SG13G2 at 1.08 V:
      - 0.81
      - 72.2
    * - tt_hot
-     - 15.14
+     - 15.162
      - 57.2
      - 89.7
      - 1664
@@ -264,7 +265,7 @@ SG13G2 at 1.08 V:
      - 1.33
      - 108.5
    * - ss_cold
-     - 2.67
+     - 2.691
      - 59.7
      - 82.0
      - 2335
@@ -272,7 +273,7 @@ SG13G2 at 1.08 V:
      - 1
      - 72.3
    * - ss_hot
-     - 10.67
+     - 10.769
      - 58.2
      - 89.1
      - 1764
@@ -280,7 +281,7 @@ SG13G2 at 1.08 V:
      - 1.69
      - 106.0
    * - ff_cold
-     - 5.43
+     - 5.432
      - 58.1
      - 87.0
      - 1938
@@ -288,7 +289,7 @@ SG13G2 at 1.08 V:
      - 0.682
      - 72.1
    * - ff_hot
-     - 26.60
+     - 26.210
      - 56.1
      - 89.9
      - 1580
@@ -296,7 +297,7 @@ SG13G2 at 1.08 V:
      - 1.03
      - 111.1
    * - sf_cold
-     - 4.77
+     - 4.756
      - 59.0
      - 86.5
      - 3847
@@ -304,7 +305,7 @@ SG13G2 at 1.08 V:
      - 0.641
      - 73.2
    * - sf_hot
-     - 15.15
+     - 15.542
      - 57.1
      - 89.4
      - 5165
@@ -312,7 +313,7 @@ SG13G2 at 1.08 V:
      - 1.24
      - 109.3
    * - fs_cold
-     - 4.23
+     - 4.188
      - 59.4
      - 88.0
      - 2106
@@ -320,7 +321,7 @@ SG13G2 at 1.08 V:
      - 0.823
      - 71.5
    * - fs_hot
-     - 17.53
+     - 17.357
      - 57.6
      - 89.9
      - 1475
