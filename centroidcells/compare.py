@@ -244,6 +244,15 @@ def copy_voltage(kit, point, corner, temp, folder, current):
 MIRROR = "mirror_cascode_cc_n"
 
 
+def swept(kit, deck, folder, cell, corner, name):
+    """Run a cell's output sweep in folder/sweep and return the one figure it prints."""
+    try:
+        output = run_deck(kit, deck, folder / "sweep", cell)
+        return figures(output, [name])[name]
+    except SimulationError as error:
+        raise devices.FitError(f"{kit.name} {cell} {corner}: {error}") from None
+
+
 def cascode_mirror(kit_name, corner, temp, root):
     """The wide-swing NMOS cascode mirror at 10 uA with its bench's fixed cascode bias, against (D.19)."""
     kit = load_kit(kit_name)
@@ -281,11 +290,7 @@ def cascode_mirror(kit_name, corner, temp, root):
         ".endc",
         ".end",
     ]) + "\n"
-    try:
-        output = run_deck(kit, deck, folder / "sweep", "mirror")
-        v_r = figures(output, ["input"])["input"] + offset
-    except SimulationError as error:
-        raise devices.FitError(f"{kit.name} {MIRROR} {corner}: {error}") from None
+    v_r = swept(kit, deck, folder, MIRROR, corner, "input") + offset
     circuit = headroom.Circuit("fbc", lower.law, upper.law, v_r=v_r, ceiling=values["vdd"])
     simulated, saturated = voltage_limit(*ascending(*devices.read_sweep(folder / "sweep" / "voltage.txt")))
     closed = headroom.fbc_output_voltage(upper.law, current, v_r)
@@ -331,11 +336,7 @@ def grgc_cell(kit_name, corner, temp, root):
         ".endc",
         ".end",
     ]) + "\n"
-    try:
-        output = run_deck(kit, deck, folder / "sweep", "grgc")
-        v_m = figures(output, ["reference"])["reference"]
-    except SimulationError as error:
-        raise devices.FitError(f"{kit.name} grgc {corner}: {error}") from None
+    v_m = swept(kit, deck, folder, "grgc", corner, "reference")
     window = tuple(values["fit_window"])
     t1 = devices.fit(kit, "nmos", *sizes["t1"], corner, temp, folder / "t1_fit", values["vdd"], window).law
     t2 = devices.fit(kit, "nmos", *sizes["t2"], corner, temp, folder / "t2_fit", values["vdd"], window,
