@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the package is taken from this tree, so a patched copy builds its own generators
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings lock pending clean
+.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings crossings-extracted lock pending clean
 
 all: signoff
 
@@ -68,6 +68,15 @@ crossings: $(addprefix build-defaults-,$(KITS))
 	@start=$$(date +%s); status=0; for kit in $(KITS); do \
 	    $(PYTHON) -m centroidcells.crossings --kit $$kit --root $(BUILD)/crossings || status=1; \
 	done; echo "stage crossings: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the same runs on the channel that signoff extracted, outside CI; EXTRACTED names another netlist, % for the kit
+EXTRACTED ?= $(BUILD)/signoff/%/netlists/channel.spice
+
+crossings-extracted: venv
+	@start=$$(date +%s); status=0; for kit in $(KITS); do \
+	    $(PYTHON) -m centroidcells.crossings --kit $$kit --extracted $(subst %,$$kit,$(EXTRACTED)) \
+	        --root $(BUILD)/crossings-extracted || status=1; \
+	done; echo "stage crossings-extracted: $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: pytest headroom rings signoff pending
 

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import dataclasses
+import hashlib
 import math
 import re
 import subprocess
@@ -26,8 +27,16 @@ SEARCH_RUNS = 8
 SEARCH_WITHIN = 0.01
 # the device of each V_M generator whose length sets V_M
 VM_DEVICE = {"triode": "vm_device", "self_cascode": "vm_bottom"}
+# that device in the flat extracted channel: its gate, and the two ends of its channel
+VM_NETS = {"triode": ("vdd", {"xcopier_xgrgc_vm", "vss"}),
+           "self_cascode": ("xcopier_xgrgc_vmgen", {"xcopier_xgrgc_vm", "vss"})}
 # passives of the other process extreme
 OPPOSITE = {"high": "low", "low": "high", "wcs": "bcs", "bcs": "wcs", "typ": "typ"}
+# the lengths and widths that lvs lets the layout differ by
+SIZE_WITHIN = 0.01
+# signoff/pending names a miss of the extracted run as crossings:extracted_CASE:KIT
+EXTRACTED_ROWS = "extracted_"
+PROBE = re.compile(r"\b(x\w+)\.([a-z_]\w*(?:\.\w+)*)", re.I)
 
 
 class CrossingError(RuntimeError):
@@ -309,6 +318,127 @@ def moved(kit, length):
     return dataclasses.replace(cell, children=cell.children[:-1] + (copier(kit, core=core),))
 
 
+# the extracted channel
+
+@dataclasses.dataclass(frozen=True)
+class Extracted:
+    path: Path
+    digest: str
+    lines: tuple
+    nets: frozenset
+    vm_lines: tuple
+    length: float
+    unit: str
+
+    def write(self, folder, length=None):
+        """The channel at the V_M device's own length, or at another one, in a file of the run folder."""
+        lines = list(self.lines)
+        if length is not None and length != self.length:
+            for index in self.vm_lines:
+                lines[index], count = re.subn(r"(?<=\sl=)\S+", f"{length:g}{self.unit}", lines[index], flags=re.I)
+                if count != 1:
+                    raise CrossingError(f"{self.path}: {count} lengths on {self.lines[index]!r}")
+        target = Path(folder) / "channel.spice"
+        target.write_text("\n".join(lines) + "\n")
+        return target
+
+    def probed(self, text):
+        """A deck whose probes of inner nets (xdut.xcopier.g1) take the flat names (xdut.xcopier_g1)."""
+        instances = set()
+        for line in text.splitlines():
+            words = line.lower().split()
+            if len(words) > 2 and words[0].startswith("x") and words[-1] == "channel":
+                instances.add(words[0])
+
+        def flat(match):
+            instance, path = match.group(1).lower(), match.group(2).lower()
+            if instance not in instances:
+                return match.group(0)
+            net = path.replace(".", "_")
+            if net not in self.nets:
+                raise CrossingError(f"the deck probes {match.group(0)}, and {self.path} has no net {net}")
+            return f"{instance}.{net}"
+
+        return "\n".join(line if line.startswith("*") else PROBE.sub(flat, line) for line in text.split("\n"))
+
+
+def size(kit, path, word, key):
+    """A width or length in um from a device's key=value, in the unit the kit writes its sizes in."""
+    unit = kit.data["length_unit"]
+    value = word.split("=", 1)[1]
+    try:
+        if not value.endswith(unit):
+            raise ValueError
+        return float(value[:len(value) - len(unit)])
+    except ValueError:
+        raise CrossingError(f"{path}: {key}={value} is not a size as the kit writes it ({kit.size(1, 1)})") from None
+
+
+def extracted_channel(kit, path):
+    """The flat channel of an extracted netlist, checked against the schematic's ports, with the V_M device found
+    by its nets, like noise.role labels the devices of the extracted channel."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} not found; a whole signoff run (signoff run signoff/{kit.name}.toml) writes it")
+    raw = path.read_bytes()
+    try:
+        lines = raw.decode().splitlines()
+    except UnicodeDecodeError:
+        raise CrossingError(f"{path}: not a text netlist") from None
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "channel"]]
+    if len(starts) != 1:
+        raise CrossingError(f"{path}: {len(starts)} subcircuits channel, where one is expected")
+    start = starts[0]
+    ends = [index for index in range(start, len(lines)) if lines[index].lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise CrossingError(f"{path}: the subcircuit channel has no .ends")
+    ports = lines[start].lower().split()[2:]
+    schematic = next(line for line in nominal(kit).netlist().splitlines() if line.startswith(".subckt channel"))
+    if ports != schematic.split()[2:]:
+        raise CrossingError(f"{path}: ports {' '.join(ports)}, where the schematic has {' '.join(schematic.split()[2:])}")
+
+    nets, devices = set(ports), []
+    for index in range(start + 1, ends[0]):
+        words = lines[index].lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise CrossingError(f"{path}: unreadable line {lines[index]!r}")
+            nets.update(positional[:-1])
+            devices.append((index, positional[:-1], positional[-1], [word for word in words if "=" in word]))
+        elif words[0][0] in "cr" and len(words) >= 4:
+            nets.update(words[1:3])
+        else:
+            raise CrossingError(f"{path}: unreadable line {lines[index]!r}")
+
+    # the V_M device, as one device or as parallel fingers of the schematic's width
+    generator = kit.cell("grgc")["vm_generator"]
+    gate, ends_of_channel = VM_NETS[generator]
+    _, (width, length) = vm_device(kit)
+    model = kit.device("nmos").name.lower()
+    found = [(index, params) for index, terminals, name, params in devices
+             if name == model and len(terminals) == 4 and terminals[1] == gate
+             and {terminals[0], terminals[2]} == ends_of_channel]
+    where = f"{path}: the V_M device ({generator}, gate on {gate}, between {' and '.join(sorted(ends_of_channel))})"
+    if not found:
+        raise CrossingError(f"{where} is not found")
+    widths, lengths = [], []
+    for index, params in found:
+        sized = {word.split("=", 1)[0]: word for word in params}
+        if "w" not in sized or "l" not in sized:
+            raise CrossingError(f"{path}: no w or l on {lines[index]!r}")
+        widths.append(size(kit, path, sized["w"], "w"))
+        lengths.append(size(kit, path, sized["l"], "l"))
+    if abs(sum(widths) / width - 1) > SIZE_WITHIN or any(abs(value / length - 1) > SIZE_WITHIN for value in lengths):
+        drawn = ", ".join(f"{w:g}/{l:g}" for w, l in zip(widths, lengths))
+        raise CrossingError(f"{where} is found {len(found)} times ({drawn} um), where the kit gives one of "
+                            f"{width:g}/{length:g} um")
+    return Extracted(path, hashlib.sha256(raw).hexdigest(), tuple(lines), frozenset(nets),
+                     tuple(index for index, _ in found), length, kit.data["length_unit"])
+
+
 def on_grid(kit, value):
     device = kit.device("nmos")
     return max(device.lmin, round(round(value / device.grid) * device.grid, 6))
@@ -408,34 +538,44 @@ def ngspice_version():
     return found.group(0)
 
 
-def operating_vm(kit, cell, folder, header_path, build, moved_cell=True):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def vm_deck(kit):
     values = values_of(kit)
-    text = environment(BENCHES).get_template("crossing_vm.sp.j2").render(kit=kit, current=f"{values['full_scale']:g}",
-                                                                    ibias=f"{values['ibias']:g}")
-    cells = netlist(kit, cell, folder, build, moved_cell)
-    found = figures(run_deck(kit, with_models(text, header_path, cells), folder, "vm"), ["vm_v", "x_v"])
+    return environment(BENCHES).get_template("crossing_vm.sp.j2").render(kit=kit, current=f"{values['full_scale']:g}",
+                                                                        ibias=f"{values['ibias']:g}")
+
+
+def vm_point(kit, deck, cells, folder, header_path):
+    found = figures(run_deck(kit, with_models(deck, header_path, cells), folder, "vm"), ["vm_v", "x_v"])
     if not all(math.isfinite(value) and value > 0 for value in found.values()):
         raise SimulationError(f"V_M is {found['vm_v']:g} V and x {found['x_v']:g} V")
     return found["vm_v"], found["x_v"]
 
 
-def search(kit, case, folder, header_path, build):
-    """The channel whose V_M is the case's share of the unmoved one at the case's corner and supply: a secant of
-    log V_M on log length of the generator's device, over a fixed count of operating points."""
+def operating_vm(kit, cell, folder, header_path, build, moved_cell=True):
     folder = Path(folder)
-    _, (_, length) = vm_device(kit)
+    folder.mkdir(parents=True, exist_ok=True)
+    return vm_point(kit, vm_deck(kit), netlist(kit, cell, folder, build, moved_cell), folder, header_path)
+
+
+def extracted_vm(kit, extracted, length, folder, header_path):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return vm_point(kit, extracted.probed(vm_deck(kit)), extracted.write(folder, length), folder, header_path)
+
+
+def secant(kit, case, length, measure):
+    """The channel whose V_M is the case's share of the unmoved one at the case's corner and supply: a secant of
+    log V_M on log length of the generator's device, over a fixed count of operating points. measure(index, length)
+    gives V_M, x and the channel at that length, or unmoved for None."""
     try:
-        unmoved, unmoved_x = operating_vm(kit, nominal(kit), folder / "vm_0", header_path, build, False)
+        unmoved, unmoved_x, _ = measure(0, None)
         target = case.scale * unmoved
         points = [(math.log(length), math.log(unmoved))]
         trial = on_grid(kit, length * case.scale)
         for index in range(1, SEARCH_RUNS + 1):
-            cell = moved(kit, trial)
-            value, copy = operating_vm(kit, cell, folder / f"vm_{index}", header_path, build)
+            value, copy, made = measure(index, trial)
             if abs(value / target - 1) <= SEARCH_WITHIN:
-                return cell, {"vm_unmoved_v": unmoved, "vm_v": value, "vm_length_um": trial, "vm_points": index + 1,
+                return made, {"vm_unmoved_v": unmoved, "vm_v": value, "vm_length_um": trial, "vm_points": index + 1,
                               "x_unmoved_v": unmoved_x, "x_v": copy}
             points.append((math.log(trial), math.log(value)))
             (x0, y0), (x1, y1) = points[-2:]
@@ -450,18 +590,50 @@ def search(kit, case, folder, header_path, build):
                         f"{SEARCH_WITHIN:.0%} in {SEARCH_RUNS} operating points")
 
 
-def run(kit, case, folder, build=BUILD):
+def search(kit, case, folder, header_path, build):
+    """The schematic channel with a copier on a grgc of another V_M device length."""
+    folder = Path(folder)
+
+    def measure(index, length):
+        cell = nominal(kit) if length is None else moved(kit, length)
+        value, copy = operating_vm(kit, cell, folder / f"vm_{index}", header_path, build, length is not None)
+        return value, copy, cell
+
+    return secant(kit, case, vm_device(kit)[1][1], measure)
+
+
+def search_extracted(kit, case, folder, header_path, extracted):
+    """The length of the extracted channel's V_M device."""
+    folder = Path(folder)
+
+    def measure(index, length):
+        value, copy = extracted_vm(kit, extracted, length, folder / f"vm_{index}", header_path)
+        return value, copy, length
+
+    return secant(kit, case, extracted.length, measure)
+
+
+def run(kit, case, folder, build=BUILD, extracted=None):
     # ngspice reads the includes from inside the run folder, so every path is made whole
     folder, build = Path(folder).resolve(), Path(build).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
     header_path.write_text(header(kit, case.corner, case.vdd))
-    cell, printed = nominal(kit), {}
-    if case.scale != 1.0:
-        cell, printed = search(kit, case, folder, header_path, build)
-    cells = netlist(kit, cell, folder, build, moved=case.scale != 1.0)
+    deck = bench_deck(kit, case.bench)
+    printed = {}
+    if extracted is None:
+        cell = nominal(kit)
+        if case.scale != 1.0:
+            cell, printed = search(kit, case, folder, header_path, build)
+        cells = netlist(kit, cell, folder, build, moved=case.scale != 1.0)
+    else:
+        length = None
+        if case.scale != 1.0:
+            length, printed = search_extracted(kit, case, folder, header_path, extracted)
+        cells = extracted.write(folder, length)
+        deck = extracted.probed(deck)
     try:
-        output = run_deck(kit, with_models(bench_deck(kit, case.bench), header_path, cells), folder, case.bench)
+        output = run_deck(kit, with_models(deck, header_path, cells), folder, case.bench)
         value, found = reading(kit, case.bench, output)
     except SimulationError as error:
         raise CrossingError(f"{kit.name} {case.name}: {error}") from None
@@ -470,14 +642,14 @@ def run(kit, case, folder, build=BUILD):
 
 # the pending list and the report
 
-def listed(kit_name, path=PENDING):
-    """The cases of the kit that have a crossings row in the pending list."""
+def listed(kit_name, path=PENDING, prefix=""):
+    """The cases of the kit that have a crossings row in the pending list, of those whose name starts with prefix."""
     found = set()
     for line in Path(path).read_text().splitlines():
         words = line.split()
         parts = words[0].split(":") if words else []
-        if len(parts) == 3 and parts[0] == "crossings" and parts[2] == kit_name:
-            found.add(parts[1])
+        if len(parts) == 3 and parts[0] == "crossings" and parts[2] == kit_name and parts[1].startswith(prefix):
+            found.add(parts[1][len(prefix):])
     return found
 
 
@@ -506,16 +678,16 @@ def write_table(results, path):
                              f"{row.limit:g}", row.unit, int(result.met), printed])
 
 
-def verdict(chosen, results, failed, pending):
+def verdict(chosen, results, failed, pending, prefix=""):
     """The last line and the exit status: a case that did not run, an unlisted miss or a stale row fails."""
     misses = {result.case.name for result in results if not result.met}
     unlisted = sorted(misses - pending)
     stale = sorted(name for name in pending & {case.name for case in chosen} if name not in misses and name not in failed)
     lines = []
     if unlisted:
-        lines.append(f"missed and not in signoff/pending: {', '.join(unlisted)}")
+        lines.append(f"missed and not in signoff/pending: {', '.join(prefix + name for name in unlisted)}")
     if stale:
-        lines.append(f"in signoff/pending but met: {', '.join(stale)}")
+        lines.append(f"in signoff/pending but met: {', '.join(prefix + name for name in stale)}")
     word = "ERROR" if failed else "FAIL" if unlisted or stale else "OPEN" if misses else "PASS"
     lines.append(f"CROSSINGS {word}: {len(results)} of {len(chosen)} cases ran, {len(misses)} missed")
     return lines, 1 if failed or unlisted or stale else 0
@@ -524,8 +696,9 @@ def verdict(chosen, results, failed, pending):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m centroidcells.crossings")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--root", default="build/crossings")
+    parser.add_argument("--root", help="the folder of the runs (build/crossings, or build/crossings-extracted)")
     parser.add_argument("--build", default=str(BUILD), help="the build holding KIT/netlist")
+    parser.add_argument("--extracted", metavar="PATH", help="run on this extracted channel instead of the schematic")
     parser.add_argument("--case", action="append", help="only this case, again for more")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--list", action="store_true", help="print the cases and run nothing")
@@ -542,20 +715,31 @@ def main(argv=None):
             print(f"crossings: {kit.name} has no case {', '.join(unknown)}", file=sys.stderr)
             return 2
         chosen = [case for case in chosen if case.name in arguments.case]
+    extracted = None
+    if arguments.extracted:
+        try:
+            extracted = extracted_channel(kit, arguments.extracted)
+        except (CrossingError, KitError, OSError) as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 2
     if arguments.list:
         print("\n".join(case.name for case in chosen))
         return 0
     try:
         count = f"{len(chosen)} case" + ("s" if len(chosen) != 1 else "")
-        print(f"crossings of {kit.name} on the schematic, {ngspice_version()}, {count}")
+        if extracted is None:
+            where = "the schematic"
+        else:
+            where = f"the extracted channel {extracted.path} (sha256 {extracted.digest[:12]})"
+        print(f"crossings of {kit.name} on {where}, {ngspice_version()}, {count}")
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    root = Path(arguments.root) / kit.name
+    root = Path(arguments.root or ("build/crossings" if extracted is None else "build/crossings-extracted")) / kit.name
 
     def one(case):
         try:
-            return run(kit, case, root / case.name, arguments.build)
+            return run(kit, case, root / case.name, arguments.build, extracted)
         except (CrossingError, KitError, OSError) as error:
             return CrossingError(str(error))
 
@@ -574,7 +758,8 @@ def main(argv=None):
         print(f"worst {bench}: {picked.case.name}, {picked.value:.4g} {picked.case.row.unit}")
     root.mkdir(parents=True, exist_ok=True)
     write_table(results, root / "results.csv")
-    lines, status = verdict(chosen, results, failed, listed(kit.name))
+    prefix = "" if extracted is None else EXTRACTED_ROWS
+    lines, status = verdict(chosen, results, failed, listed(kit.name, prefix=prefix), prefix)
     print("\n".join(lines))
     return status
 

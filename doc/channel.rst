@@ -139,7 +139,7 @@ Within a part, a track of ``pd`` takes the level farthest from the part's clock 
 .. image:: pictures/sky130/channel.svg
 .. image:: pictures/sg13g2/channel.svg
 
-The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``area``, at most 20,000 um2), from the signoff runs of both configurations on this change.
+The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``area``, at most 20,000 um2), from the signoff runs of both configurations with Cs over the grgc's arrays.
 
 .. list-table:: Extent and parts of the channel
    :header-rows: 1
@@ -151,26 +151,23 @@ The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``ar
      - wiring capacitance
    * - SKY130
      - 166.4 x 109.4 um, 18,195 um2
-     - 9,736 um2 (54 %)
-     - 11,250 um2 (62 %)
-     - 957 fF
+     - 119.0 x 55.0 um, 6,547 um2 (36 %)
+     - 8,061 um2 (44 %)
+     - 1,003 fF
    * - SG13G2
      - 166.0 x 98.9 um, 16,415 um2
-     - 10,474 um2 (64 %)
-     - 11,557 um2 (70 %)
-     - 527 fF
+     - 124.1 x 53.4 um, 6,628 um2 (40 %)
+     - 7,711 um2 (47 %)
+     - 543 fF
 
-The rest of the extent is the buses, the port tracks and the space that the column leaves beside the copier.
-The column is 32.1 x 100.3 um on SKY130 (24.6 x 88.7 um on SG13G2), nearly as tall as the copier (81.8 and 84.4 um), so it stands beside the copier.
-Stacked over the copier it would add its height across the copier's width, 11,935 um2 on SKY130 and 10,997 um2 on SG13G2, where beside the copier it makes the cell 47.4 um wider than the copier on SKY130 (41.9 um on SG13G2), 5,186 and 4,144 um2 over the cell's height.
+The storage capacitor Cs is drawn over the grgc's arrays (doc/copier.rst), with its bottom plates on vss between ``g1`` on the top plates and the wiring below.
+Under the grgc, where the copier drew it before, it took 28.9 um of the copier's height on SKY130, and the copier was 9,736 um2 on SKY130 and 10,474 um2 on SG13G2 (signoff runs of the layout at commit 8da52ec).
+Over the arrays it saves 3,190 um2 of the copier on SKY130 and 3,846 um2 on SG13G2.
+The channel keeps its extent, because the column is now the taller part: 32.1 x 100.3 um on SKY130 (24.6 x 88.7 um on SG13G2) beside a copier 55.0 um tall (53.4 um).
+Over the copier the column leaves 45.3 um (35.3 um) of height empty across the copier's width, 5,391 um2 on SKY130 and 4,381 um2 on SG13G2, which is what a column folded beside the copier could save at most.
+Stacked over the copier instead, the column would add its height across the copier's width, 11,935 um2 on SKY130 and 10,997 um2 on SG13G2, where beside the copier it makes the cell 47.4 um wider than the copier on SKY130 (41.9 um on SG13G2), 5,186 and 4,144 um2 over the cell's height.
 The eleven port tracks over the cell take 6.4 um of height on SKY130 (about 1,060 um2 across the cell).
-The storage capacitor Cs still sits in a row under the grgc inside the copier, as the copier's own generator draws it, and the grgc's compensation and V_M capacitors (30 and 18 um square on SKY130) sit beside its arrays.
-Drawn over the arrays, Cs would have its bottom plate on vss between ``g1`` and the wiring below.
-The grgc's own capacitors take its east part from x = 52.2 um on SKY130 and 54.7 um on SG13G2, which leaves about 51 x 51 um and 54 x 50 um free of plates over its arrays.
-The two SKY130 units (24.3 x 22.8 um each) fit there side by side with 0.7 um to spare, which would take 28.9 um off the copier's height (3,440 um2 of the copier).
-The channel would shrink by as much only with its column rearranged, because the column (100.3 um) would then be the taller.
-The two SG13G2 units (27 x 27 um) do not fit, so that floorplan needs the grgc's capacitors moved as well.
-It is not drawn yet (pending row ``cells:channel:floorplan``).
+The rest of the extent is the buses and the space that the column leaves beside the copier.
 
 The wiring capacitance from each clock to ``g1`` and ``pd`` is printed by ``python -m centroidcells.coupling build/signoff/KIT/netlists/channel.spice`` on the netlist that signoff extracted in those runs.
 It counts the wiring of Magic's extraction only, and not the overlap capacitance inside the devices, which the models carry.
@@ -184,14 +181,14 @@ It counts the wiring of Magic's extraction only, and not the overlap capacitance
      - to g1, SG13G2
      - to pd, SG13G2
    * - cp
-     - 0.037
+     - 0.091
      - 0
-     - 0.013
+     - 0.055
      - 0
    * - cpb
-     - 0.150
+     - 0.176
      - 0
-     - 0.123
+     - 0.148
      - 0
    * - rst
      - 0
@@ -204,15 +201,20 @@ It counts the wiring of Magic's extraction only, and not the overlap capacitance
      - 0
      - 0.126
    * - rd
+     - 0.018
      - 0
-     - 0
-     - 0
+     - 0.018
      - 0
    * - rdb
      - 0
      - 0.057
      - 0
      - 0.034
+
+With Cs under the grgc (the layout at commit 8da52ec) the clocks gave 0.037 fF (cp) and 0.150 fF (cpb) to ``g1`` on SKY130, 0.013 and 0.123 fF on SG13G2, and ``rd`` none.
+Over the arrays, ``g1`` reaches its plates by a drop and a link of top metal that run beside and above the sample switch, and the coupling from the clocks to ``g1`` grew by 0.03 to 0.05 fF.
+Raising the link 3 um farther from the clock wiring moved cp to ``g1`` by less than 0.01 fF on both kits (signoff extract of that layout), so the link is not the main path, and the growth has not been traced to a shape.
+At 0.18 fF against the 2 pF of Cs a full clock swing moves ``g1`` by at most 0.16 mV on SKY130, and the memory error, which holds the injection of every stored level, fell on extraction (Figures).
 
 ``rst`` couples to ``pd`` inside the reset gate, whose ``a`` line runs beside its ``on`` line (0.84 fF in the gate on its own on SKY130).
 A first layout took the tracks of ``pd`` and ``rst`` out of the gate at adjacent levels, which gave 3.09 fF on SKY130 and 2.37 fF on SG13G2, so the generator now keeps them apart.
@@ -1168,7 +1170,7 @@ Each bench has behavioural stand-in tests in ``tests/test_channel_benches.py`` (
 Figures
 -------
 
-Every row is judged on the extracted channel, from ``signoff run signoff/KIT.toml`` on this change (``build/signoff/KIT/spec/values.csv``).
+Every row is judged on the extracted channel, from ``signoff run signoff/KIT.toml`` on the layout with Cs over the grgc's arrays (``build/signoff/KIT/spec/values.csv``).
 The schematic figures beside them are from the CI run of the change that added the noise bench (a clean clone under ``.ci/run``), when the channel had no layout yet.
 Every binding row is met on both kits.
 
@@ -1183,21 +1185,21 @@ Every binding row is met on both kits.
      - SG13G2 schematic
    * - memory_error
      - 100 nA
-     - 12.6 nA (ff_hot)
+     - 11.5 nA (fs_hot)
      - 18.8 nA (ff_cold)
-     - 56.3 nA (sf_hot)
+     - 56.6 nA (sf_hot)
      - 56.2 nA (sf_hot)
    * - compliance
      - 0.6 V
-     - 0.545 V (sf_cold)
+     - 0.549 V (sf_cold)
      - 0.516 V (sf_cold)
      - 0.428 V (fs_hot)
      - 0.425 V (fs_hot)
    * - noise (95 % bound)
      - 300 uV
-     - 297.6 uV (tt)
+     - 298.0 uV (fs_cold)
      - 294.1 uV (fs_hot)
-     - 271.4 uV (sf_cold)
+     - 292.6 uV (tt)
      - 291.9 uV (fs_cold)
    * - supply_current
      - 60 uA
@@ -1207,9 +1209,9 @@ Every binding row is met on both kits.
      - 37.0 uA (ff_hot, 1.2 V)
    * - gain_mismatch
      - 1.5 %
-     - 0.59 %
      - 0.57 %
-     - 0.74 %
+     - 0.57 %
+     - 0.78 %
      - 0.80 %
    * - memory_yield, compliance_yield
      - 0.95
@@ -1225,19 +1227,19 @@ Every binding row is met on both kits.
      - 16.8 Mohm (ss_cold), missed
    * - settling (stretch)
      - 1000 ns
-     - 1018 ns (ss_hot), missed
+     - 1016 ns (ss_hot), missed
      - 628 ns (fs_hot)
-     - 1262 ns (fs_cold), missed
+     - 1260 ns (fs_cold), missed
      - 998 ns (ss_cold)
    * - memory_error_low_supply (stretch)
      - 100 nA
-     - 15.9 nA (sf_cold, 1.4 V)
+     - 15.6 nA (sf_cold, 1.4 V)
      - 12.6 nA (fs_cold, 1.4 V)
-     - 59.3 nA (sf_hot, 1.0 V)
+     - 59.4 nA (sf_hot, 1.0 V)
      - 60.0 nA (sf_hot, 1.0 V)
    * - compliance_low_supply (stretch)
      - 0.6 V
-     - 1.4 V at ss_cold and sf_cold, 0.607 V at tt_cold, missed (review row R7)
+     - 1.4 V at ss_cold and sf_cold, 0.611 V at tt_cold, missed (review row R7)
      - 1.4 V at ss_cold and sf_cold, 0.600 V at tt_cold
      - 0.421 V (fs_hot, 1.0 V)
      - 0.421 V (fs_hot, 1.0 V)
@@ -1249,14 +1251,14 @@ Every binding row is met on both kits.
      -
 
 The noise figure is the 95 % upper bound at the first look that decides the row, so at a corner where the row is met it sits close under 300 uV whatever the spread, and its worst corner moves from run to run because trnoise does not repeat.
-On SKY130 the bound of 297.6 uV at tt comes from five reads at 10 uA stored, whose estimate is 125 uV.
+On the layout before Cs moved over the arrays the same bench gave 297.6 uV at tt on SKY130 (from five reads at 10 uA stored, whose estimate is 125 uV) and 271.4 uV at sf_cold on SG13G2.
 
 Three figures move by more than 20 % on extraction.
-The memory error on SKY130 falls from 18.8 to 12.6 nA, by 6 to 76 % at every corner, while SG13G2 stays within 1 %.
+The memory error on SKY130 falls from 18.8 nA to 11.5 nA at the worst corner, while SG13G2 stays within 1 %.
 The extracted netlist gives every device its drawn source and drain areas, which the schematic leaves out, and adds the wiring capacitance, 0.10 pF of it on ``g1``.
 The memory bench prints the error of each stored level as the injection at the start of the hold and the drift over the 100 us after it, and at ff_hot and 10 uA the two move in opposite directions.
 
-.. list-table:: Memory error on SKY130 at ff_hot (nA), the channel's netlist varied
+.. list-table:: Memory error on SKY130 at ff_hot (nA), the channel's netlist varied, on the layout before Cs moved over the arrays
    :header-rows: 1
 
    * - netlist
@@ -1282,20 +1284,21 @@ The memory bench prints the error of each stored level as the injection at the s
 
 The drawn junctions triple the drift (their leakage at the hot corner), and the wiring capacitance turns the injection negative, so the two partly cancel and the extracted figure comes out below the schematic's.
 The cancellation depends on both and is not a design margin.
+With Cs over the arrays the extracted figure at ff_hot is 10.9 nA.
 The last two rows come from batch ngspice runs of copies of signoff's deck of that corner (``build/signoff/sky130/spec/memory/ff_hot``) with the capacitors or the area parameters of the channel's devices deleted from the netlist, which no committed bench repeats, and the first from ``signoff sim signoff/sky130.toml memory --corner ff_hot --schematic``.
-The settling time rises at every corner on both kits, to 1010 to 1018 ns on SKY130 and 1010 to 1262 ns on SG13G2.
+The settling time rises at every corner on both kits, to 1008 to 1016 ns on SKY130 and 1010 to 1260 ns on SG13G2.
 The reset is released 1 us after the copy starts, and the wiring from ``rst`` to ``pd`` (1.4 fF on SKY130, 1.0 fF on SG13G2, against 0.19 and 0.13 fF from ``rstb``) then steps ``pd``, so that the copy moves to a new current that is more than the 10 nA band away, and the figure becomes the time of the release plus the last settling (pending rows ``cells:channel:settling:KIT``).
 The read is not affected, because the copy ends 1 us after the release and stores the current after it.
 On SG13G2 the cold corners add some 250 ns, because there the copy loop answers the step with more ringing: at tt_cold ``g1`` overshoots its final value by 136 uV 50 ns after the release and by 87 uV again about 200 ns after it, against its band of 78 uV, where tt gives 74 and 58 uV against 85 uV.
 These waveforms come from copies of signoff's settle deck of each corner with ``g1`` written out, which no committed bench repeats.
-On SKY130 the memory error at the 1.4 V stretch supply rises from 12.6 to 15.9 nA (+26 %), and its worst corner moves from fs_cold to sf_cold.
+On SKY130 the memory error at the 1.4 V stretch supply rises from 12.6 to 15.6 nA (+24 %), and its worst corner moves from fs_cold to sf_cold.
 
 Crossings
 ---------
 
 The crossings run the shortest case of every channel bench where the signed-off corners do not reach: at the stretch supply, with V_M moved, with the passives of the other process extreme, and over two reads in a row.
-They ran on the schematic (``build/KIT/netlist/channel.spice`` and its subcells), and the crossing runs on the extracted channel are not made yet (pending row ``crossings:extracted``).
-Every figure of this section was printed by ``make crossings`` on this change, which builds the default cells of both kits and then runs ``python -m centroidcells.crossings --kit KIT --root build/crossings`` for each kit.
+They run on the schematic (``build/KIT/netlist/channel.spice`` and its subcells), and the same cases run on the extracted channel with ``make crossings-extracted`` (Extracted channel).
+Every figure of this section outside Extracted channel was printed by ``make crossings`` on this change, which builds the default cells of both kits and then runs ``python -m centroidcells.crossings --kit KIT --root build/crossings`` for each kit.
 The command is not part of ``make test``.
 Under ``taskset -c 4,5``, with two runs at a time, the 105 cases took 159 s after a build of 62 s.
 
@@ -1619,6 +1622,163 @@ The double sampling cancels that level, and the 12.2 nA by which the second read
 
 ``tests/test_crossings.py`` checks the case list of both kits, the judging at each limit, the worst pick in both orders, and that a missing or unreadable figure, a case without its netlists and the kit ``nokit`` fail.
 Two of its cases run the memory and step decks on the behavioural channel of the bench tests.
+For the extracted channel it checks the flat probes and the moved length on a small netlist of each kit, and that a missing netlist, one that is not text or has no ``.subckt channel`` or no ``.ends``, other ports, an unread line, a probe of a net that the netlist lacks, and a V_M device that is missing, found twice or of another length fail.
+
+Extracted channel
+~~~~~~~~~~~~~~~~~
+
+``python -m centroidcells.crossings --kit KIT --extracted PATH`` runs the same cases on the flat channel of an extracted netlist instead of the schematic, and writes them under ``build/crossings-extracted/KIT``.
+``make crossings-extracted`` passes the netlist of a whole signoff run, ``build/signoff/KIT/netlists/channel.spice``, and fails when it is missing.
+``EXTRACTED`` names another netlist, with ``%`` for the kit, for example ``EXTRACTED='build/signoff/%.extract.channel/netlists/channel.spice'`` after ``signoff extract signoff/KIT.toml channel``.
+The command is not part of ``make test``.
+
+The netlist must hold exactly one ``.subckt channel`` with the schematic's ports, and every line inside it must be a device, a capacitor or a resistor.
+Each run takes its own copy of it.
+The decks probe inner nets by their schematic paths, which become the flat names under the instance (``xstep.xcopier.g1`` becomes ``xstep.xcopier_g1``).
+A probe of a net that the netlist does not have fails the case, because the held-output source of the compliance bench would otherwise sit on a new, floating node.
+
+V_M is moved by the length of the same device as on the schematic, which is found by its nets.
+On SG13G2 it is the nmos with its gate on ``vdd`` between ``xcopier_xgrgc_vm`` and ``vss``, and on SKY130 the nmos with its gate on ``xcopier_xgrgc_vmgen`` between the same two nets.
+It must be found once, or as fingers whose widths add up to the kit's, at the kit's size within the 1 % that lvs allows, and anything else stops the run before a case starts.
+Only its ``l`` is changed, and its drawn source and drain and the wiring around it stay as extracted.
+That is sound because the node is held by the 30 x 30 um filter capacitor, and the search ends on the same lengths as on the schematic at every case, with the unmoved V_M within 1 uV of the schematic's.
+
+A case that misses on the extracted channel stands in ``signoff/pending`` as ``crossings:extracted_CASE:KIT``, apart from the schematic's row of the same case, because a listed case that is met fails the run that met it.
+
+The extracted figures below were printed by ``python -m centroidcells.crossings --kit KIT --extracted build/signoff/KIT/netlists/channel.spice --jobs 3`` on the netlists of the full signoff runs of the layout with Cs over the grgc's arrays (sha256 beginning ``02d791a66ab9`` on SKY130 and ``5ac79777c76b`` on SG13G2, printed by the command), which is what ``make crossings-extracted`` runs.
+The schematic figures beside them come from ``python -m centroidcells.crossings --kit KIT`` on the same change, which repeats every figure of Results.
+The same cases on the layout with Cs under the grgc missed the same 11 and 10 cases, with every figure within 16 ns, 2.2 nA, 8 mV and 0.23 uS of these.
+Under ``taskset -c 6,7``, with two runs at a time, the 105 extracted cases took 131 s.
+
+.. list-table:: Range of each figure over the cases of a kit, schematic and extracted
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - SKY130 schematic
+     - SKY130 extracted
+     - SG13G2 schematic
+     - SG13G2 extracted
+   * - memory error at 10 uA (nA)
+     - 100
+     - 7.8 to 23.4
+     - -10.5 to 16.1
+     - -62.0 to -4.9
+     - -66.7 to -3.8
+   * - compliance (V)
+     - 0.6
+     - 0.464 to 1.400
+     - 0.496 to 1.400
+     - 0.361 to 0.425
+     - 0.364 to 0.425
+   * - supply current (uA)
+     - 60
+     - 35.23 to 36.80
+     - 35.25 to 36.85
+     - 36.26 to 36.92
+     - 36.30 to 36.95
+   * - gain (uS)
+     - positive
+     - 74.6 to 120.0
+     - 75.0 to 120.9
+     - 114.4 to 139.4
+     - 114.9 to 139.6
+   * - settling (ns)
+     - 1000
+     - 467 to 1016
+     - 1008 to 1652
+     - 458 to 1322
+     - 1010 to 1516
+   * - error at the second read of the step (nA)
+     - 100
+     - 1.01 to 2.15
+     - -1.07 to 2.11
+     - -6.69 to -1.12
+     - -10.52 to -3.64
+   * - difference of two reads (nA)
+     - 100
+     -
+     -
+     - 12.2
+     - 13.2
+   * - cases missed
+     -
+     - 2 of 52
+     - 11 of 52
+     - 3 of 53
+     - 10 of 53
+
+.. list-table:: Settling (ns) of each case, schematic and extracted
+   :header-rows: 1
+
+   * - corner and change
+     - SKY130 schematic
+     - SKY130 extracted
+     - SG13G2 schematic
+     - SG13G2 extracted
+   * - ss_cold, stretch supply
+     - 1016
+     - 1652
+     - 1322
+     - 1516
+   * - ff_hot, stretch supply
+     - 598
+     - 1008
+     - 508
+     - 1010
+   * - ss_cold, minimum supply
+     - 471
+     - 1012
+     - 997.6
+     - 1076
+   * - ff_hot, minimum supply
+     - 596
+     - 1012
+     - 500
+     - 1010
+   * - ss_cold, V_M x0.65
+     - 497
+     - 1158
+     - 1114
+     - 1140
+   * - ss_cold, V_M x1.35
+     - 467
+     - 1016
+     - 1003
+     - 1016
+   * - ff_hot, V_M x0.65
+     - 606
+     - 1182
+     - 566
+     - 1320
+   * - ff_hot, V_M x1.35
+     - 594
+     - 1016
+     - 458
+     - 1012
+   * - ss_cold, other passives
+     - 467
+     - 1008
+     - 997.6
+     - 1234
+   * - ff_hot, other passives
+     - 572
+     - 1016
+     - 532
+     - 1014
+
+Every settling case misses on the extracted channel of both kits, for the reason of the pending rows ``cells:channel:settling:KIT``.
+The release of the reset 1 us after the copy starts steps ``pd`` by -0.272 to -0.337 mV on SKY130 and by -0.131 to -0.205 mV on SG13G2 through the wiring from ``rst``.
+That moves the current the copy settles to by more than the 10 nA of the band, and the final ``g1`` by 146 to 290 uV, so the figure is 1000 ns plus the time ``g1`` takes to follow.
+In 12 of the 20 cases ``g1`` is back in its band within 21 ns, and at SG13G2 ss_cold and 1.08 V within 76 ns.
+The copy loop rings longer after the step with V_M at 0.65 times its value (158 and 182 ns on SKY130, 140 and 320 ns on SG13G2) and at SG13G2 ss_cold with the bcs passives (234 ns).
+At ss_cold and the stretch supply ``g1`` has not settled when the reset is released on either kit, and the loop then rings, which ends these cases at 1652 and 1516 ns.
+The steps of ``pd``, the offsets of ``g1`` and the number of cases back within 21 ns above, and at ff_hot with V_M at 0.65 a ``g1`` 273 uV off 52 ns after the release on SG13G2, and at the stretch supply a ``g1`` 1.61 mV (SKY130) and 0.81 mV (SG13G2) off at the release that rings to 2.0 and 3.1 mV, come from copies of the extracted settle decks of the layout with Cs under the grgc with ``g1`` written out, which no committed bench repeats.
+
+No other bench misses on the extracted channel where it met on the schematic.
+SKY130 misses compliance at ss_cold and 1.4 V as on the schematic, with the output 144 nA short of full scale under signal, and elsewhere its compliance rises by at most 0.032 V (to 0.496 V at ss_cold and 1.62 V).
+The largest memory error is -66.7 nA at SG13G2 ff_hot with V_M at 1.35 times its value (-57.2 nA on the schematic).
+The first copy of the step leaves at most 1.67 nA in the second (SG13G2 ss_cold and 1.0 V, 0.71 nA on the schematic), and the repeat case reads 1459.2 and 1472.4 nA.
 
 Planted faults
 --------------

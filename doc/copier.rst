@@ -6,9 +6,15 @@ In the copy phase ``cp`` is high, the switch joins the gate of T1 to ``x``, and 
 When ``cp`` falls and ``cpb`` rises, Cs holds ``g1``, and in hold the copier sinks the stored current from ``x`` at whatever voltage ``x`` then has.
 The gain stage of the grgc holds the drain of T1 at V_M in both phases, so the held current does not depend on ``x`` until T2 runs out of room.
 
-Cs is drawn as two equal MIM units in parallel (cap_mim_m3_1 of 22.4 x 22.4 um on SKY130, cap_cmim of 25.8 x 25.8 um on SG13G2), in a corner of the cell away from ``cp`` and ``cpb``.
+Cs is drawn as two equal MIM units in parallel (cap_mim_m3_1 of 22.4 x 22.4 um on SKY130, cap_cmim of 25.8 x 25.8 um on SG13G2), side by side over the grgc's arrays and west of the grgc's own capacitors.
+The bottom plates are on ``vss`` (met3 on SKY130, Metal5 on SG13G2), so they lie between the top plates on ``g1`` and the devices and wiring below.
+The top plates join on a link of plate metal that runs above the sample switch and its clock wiring and drops to ``g1`` between the switch and the grgc.
+More units than fit beside each other go into further rows above the first.
 The sample switch is an NMOS at the kit's minimum length with a half-size dummy on each side (1.5/0.15 um on SKY130, 1.0/0.13 um on SG13G2).
 A closed p+ ring on ``vss`` surrounds the cell.
+
+.. image:: pictures/sky130/copier.svg
+.. image:: pictures/sg13g2/copier.svg
 
 Ports
 -----

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -254,3 +255,114 @@ def test_the_v_m_search_meets_its_target_or_fails_within_its_count(kit, tmp_path
     with pytest.raises(CrossingError, match="V_M"):
         crossings.search(kit, case, tmp_path, tmp_path / "header.spice", tmp_path)
     assert len(calls) <= crossings.SEARCH_RUNS + 1
+
+
+# the extracted channel
+
+PORTS = "vdd vss pd out iset ibias rst rstb cp cpb rd rdb"
+VM_NETS = {"sky130": "xcopier_xgrgc_vm xcopier_xgrgc_vmgen vss vss", "sg13g2": "xcopier_xgrgc_vm vdd vss vss"}
+
+
+def extracted_netlist(kit, path, devices=1, length=None, subckt="channel", ports=PORTS, extra=()):
+    """A flat channel as signoff writes it, cut down to the V_M generator, g1 and x."""
+    _, (width, drawn) = crossings.vm_device(kit)
+    nmos = kit.device("nmos").name
+    lines = ["* channel, extracted by Magic", f".subckt {subckt} {ports}",
+             f"X0 xcopier_xgrgc_vmgen xcopier_xgrgc_vmgen xcopier_xgrgc_vm vss {nmos} {kit.size(2.4, 1.5)}"]
+    lines += [f"X{index + 1} {VM_NETS[kit.name]} {nmos} ad=0.29 pd=2.58 {kit.size(width, length or drawn)}"
+              for index in range(devices)]
+    lines += [f"X9 xcopier_g1 cp x vss {nmos} {kit.size(1.5, 0.15)}", "Cw0 xcopier_g1 x 1.2e-15", *extra,
+              f".ends {subckt}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_an_extracted_channel_takes_flat_probes_and_a_moved_length(kit, tmp_path):
+    channel = crossings.extracted_channel(kit, extracted_netlist(kit, tmp_path / "extracted.spice"))
+    _, (_, length) = crossings.vm_device(kit)
+    assert channel.length == length and len(channel.vm_lines) == 1
+    settle = channel.probed(crossings.bench_deck(kit, "settle"))
+    assert "v(xstep.xcopier_g1)" in settle and "xcopier.g1" not in settle
+    assert "vgr xrout.xcopier_g1 0" in channel.probed(crossings.bench_deck(kit, "compliance"))
+    assert "v(xdut.xcopier_xgrgc_vm)" in channel.probed(crossings.vm_deck(kit))
+    before = channel.write(tmp_path).read_text().splitlines()
+    after = channel.write(tmp_path, 7.5).read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(changed) == 1 and f"l={7.5:g}{kit.data['length_unit']}" in changed[0][1]
+
+
+def test_a_probe_of_a_net_the_extracted_channel_lacks_fails(kit, tmp_path):
+    path = extracted_netlist(kit, tmp_path / "extracted.spice")
+    path.write_text(path.read_text().replace("xcopier_g1", "xcopier_g2"))
+    channel = crossings.extracted_channel(kit, path)
+    with pytest.raises(CrossingError, match="no net xcopier_g1"):
+        channel.probed(crossings.bench_deck(kit, "compliance"))
+
+
+def test_a_missing_extracted_netlist_fails(kit, tmp_path, capsys):
+    missing = tmp_path / "signoff" / kit.name / "netlists" / "channel.spice"
+    with pytest.raises(CrossingError, match="not found"):
+        crossings.extracted_channel(kit, missing)
+    assert crossings.main(["--kit", kit.name, "--extracted", str(missing), "--list"]) == 2
+    assert f"{missing} not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("garble, message", [
+    ({"subckt": "chan"}, "0 subcircuits channel"),
+    ({"ports": "vdd vss pd out iset ibias rst rstb cp cpb rdb rd"}, "ports"),
+    ({"extra": ["M1 x cp xcopier_g1 vss nmos"]}, "unreadable line"),
+])
+def test_a_garbled_extracted_netlist_fails(kit, tmp_path, garble, message):
+    path = extracted_netlist(kit, tmp_path / "extracted.spice", **garble)
+    with pytest.raises(CrossingError, match=message):
+        crossings.extracted_channel(kit, path)
+
+
+def test_an_extracted_netlist_without_its_end_or_text_fails(kit, tmp_path):
+    path = extracted_netlist(kit, tmp_path / "extracted.spice")
+    path.write_text(path.read_text().replace(".ends channel", ""))
+    with pytest.raises(CrossingError, match="no .ends"):
+        crossings.extracted_channel(kit, path)
+    path.write_bytes(b"\x8b\xff\x00channel")
+    with pytest.raises(CrossingError, match="not a text netlist"):
+        crossings.extracted_channel(kit, path)
+
+
+@pytest.mark.parametrize("devices, length", [(0, None), (2, None), (1, 3.0)])
+def test_the_v_m_device_is_found_once_at_its_size(kit, tmp_path, devices, length):
+    path = extracted_netlist(kit, tmp_path / "extracted.spice", devices, length)
+    with pytest.raises(CrossingError, match="V_M device"):
+        crossings.extracted_channel(kit, path)
+
+
+def test_an_extracted_case_runs_on_its_own_copy(kit, tmp_path, monkeypatch):
+    channel = crossings.extracted_channel(kit, extracted_netlist(kit, tmp_path / "extracted.spice"))
+    _, (_, length) = crossings.vm_device(kit)
+    decks = []
+
+    def fake(kit, text, folder, name="deck"):
+        decks.append(text)
+        if name == "vm":
+            drawn = re.search(rf"{VM_NETS[kit.name]} \S+ .*\bl=([\d.]+)", (Path(folder) / "channel.spice").read_text())
+            return f"vm_v = {0.1 * (float(drawn.group(1)) / length) ** 0.8}\nx_v = 0.4\n"
+        return "error_i10u_na = 5\ninjection_i10u_na = 1\ndrift_i10u_na = 4\n"
+
+    monkeypatch.setattr(crossings, "run_deck", fake)
+    case = next(case for case in crossings.cases(kit) if case.bench == "memory" and case.scale == 0.65)
+    found = crossings.run(kit, case, tmp_path / "run", build=tmp_path / "empty", extracted=channel)
+    assert found.printed["vm_v"] == pytest.approx(0.065, rel=crossings.SEARCH_WITHIN)
+    includes = [line.split(None, 1)[1] for line in decks[-1].splitlines() if line.startswith(".include")]
+    assert includes[1] == str((tmp_path / "run" / "channel.spice").resolve())
+    assert f"l={found.printed['vm_length_um']:g}" in Path(includes[1]).read_text()
+    assert all("xcopier." not in deck for deck in decks)
+
+
+def test_extracted_rows_are_kept_apart(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("crossings:settle_ss_cold_1v:sg13g2  reason\ncrossings:extracted_settle_ff_hot_1v:sg13g2  reason\n")
+    assert crossings.listed("sg13g2", path, prefix=crossings.EXTRACTED_ROWS) == {"settle_ff_hot_1v"}
+    assert "settle_ss_cold_1v" in crossings.listed("sg13g2", path)
+    row = Row("settling", "max", 1000.0, "ns")
+    chosen = [crossings.Case("settle_ss_cold_1v", "settle", None, 1.0, "settle_ns", row)]
+    lines, status = crossings.verdict(chosen, [result(row, 1500.0, "settle_ss_cold_1v")], set(), set(), "extracted_")
+    assert status == 1 and "extracted_settle_ss_cold_1v" in lines[0]

@@ -65,7 +65,7 @@ def choice(value, name, options, what):
     return value
 
 
-def length(kit, value, name, minimum, device, what, grid=None):
+def length(kit, value, name, minimum, device, what, grid=None, maximum=None):
     """A width or length in um, at least the kit's minimum and on its grid (or the device's finer one)."""
     try:
         value = float(value)
@@ -73,6 +73,8 @@ def length(kit, value, name, minimum, device, what, grid=None):
         raise ParameterError(f"{what}: {name} {value!r} is not a size in um") from None
     if value < minimum - 1e-9:
         raise SizeError(f"{what}: {name} {value:g} um is under the minimum {minimum:g} um of {device}")
+    if maximum is not None and value > maximum + 1e-9:
+        raise SizeError(f"{what}: {name} {value:g} um is over the maximum {maximum:g} um of {device}")
     step = grid or kit.grid
     if abs(round(value / step) * step - value) > 1e-9:
         raise SizeError(f"{what}: {name} {value:g} um is off the {step:g} um grid of {kit.name}")
@@ -81,12 +83,12 @@ def length(kit, value, name, minimum, device, what, grid=None):
 
 def width(kit, value, role, what, name="w"):
     device = kit.device(role)
-    return length(kit, value, name, device.wmin, device.name, what, device.grid)
+    return length(kit, value, name, device.wmin, device.name, what, device.grid, device.wmax)
 
 
 def gate(kit, value, role, what, name="l"):
     device = kit.device(role)
-    return length(kit, value, name, device.lmin, device.name, what, device.grid)
+    return length(kit, value, name, device.lmin, device.name, what, device.grid, device.lmax)
 
 
 def count(value, name, low, high, what):

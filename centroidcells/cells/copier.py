@@ -25,8 +25,8 @@ def copier(kit, storage_unit=None, storage_units=None, core=None, sampler=None):
     if sampler.family != "switch" or sampler.params["kind"] != "nmos":
         raise ParameterError(f"{what}: sampler {sampler.name} is not an nmos switch")
     params = {
-        "storage_unit": [length(kit, unit[0], "storage_unit w", mim.wmin, mim.name, what),
-                         length(kit, unit[1], "storage_unit l", mim.lmin, mim.name, what)],
+        "storage_unit": [length(kit, unit[0], "storage_unit w", mim.wmin, mim.name, what, maximum=mim.wmax),
+                         length(kit, unit[1], "storage_unit l", mim.lmin, mim.name, what, maximum=mim.lmax)],
         "storage_units": count(defaults["storage_units"] if storage_units is None else storage_units,
                                "storage_units", 1, MAX_UNITS, what),
     }

@@ -60,8 +60,8 @@ def grgc(kit, **sizes):
         if not (isinstance(value, (list, tuple)) and len(value) == 2):
             raise ParameterError(f"{what}: {key} {value!r} is not a pair [w, l] in um")
         device = kit.device(role)
-        params[key] = [length(kit, value[0], f"{key} w", device.wmin, device.name, what, device.grid),
-                       length(kit, value[1], f"{key} l", device.lmin, device.name, what, device.grid)]
+        params[key] = [length(kit, value[0], f"{key} w", device.wmin, device.name, what, device.grid, device.wmax),
+                       length(kit, value[1], f"{key} l", device.lmin, device.name, what, device.grid, device.lmax)]
     changed = [key for key in list(SIZES) + list(TEXTS) if key in params and params[key] != defaults.get(key)]
     name = CELL if not changed else "_".join([CELL] + [name_part(key, params[key]) for key in changed])
     pair = matched_pair(kit)

@@ -28,11 +28,16 @@ class Device:
     lmin: float
     options: dict
     grid: float = 0.005
+    wmax: float = None
+    lmax: float = None
 
     def check(self, w, l, what):
         for name, value, minimum in (("W", w, self.wmin), ("L", l, self.lmin)):
             if value < minimum - 1e-9:
                 raise SizeError(f"{what}: {name} {value:g} um is under the minimum {minimum:g} um of {self.name}")
+            maximum = self.wmax if name == "W" else self.lmax
+            if maximum is not None and value > maximum + 1e-9:
+                raise SizeError(f"{what}: {name} {value:g} um is over the maximum {maximum:g} um of {self.name}")
             if abs(round(value / self.grid) * self.grid - value) > 1e-9:
                 raise SizeError(f"{what}: {name} {value:g} um is off the {self.grid:g} um grid")
 
@@ -84,7 +89,8 @@ class Kit:
     def device(self, role):
         entry = self.data["devices"][role]
         return Device(role, entry["name"], entry["gencell"], entry["wmin"], entry["lmin"],
-                      dict(entry.get("options", {})), entry.get("grid", self.grid))
+                      dict(entry.get("options", {})), entry.get("grid", self.grid), entry.get("wmax"),
+                      entry.get("lmax"))
 
     def cell(self, name):
         try:

@@ -1,16 +1,40 @@
 from pathlib import Path
 
+import klayout.db as db
+
 from ..cells import copier
 from .geometry import Rect, bounding
 from .magic import Script, make_devices, run_magic
 from .ring import draw_ring
-from .wiring import LANDING, PLATE_WIRE, Wiring, layer, needed, read_pins, read_plates, ring_centre, stack
+from .wiring import LANDING, PLATE_WIRE, Wiring, layer, needed, read_pins, read_plates, read_top, ring_centre, stack
 
 SWITCH_ROLES = ("a", "b", "on", "off")
 
 
 def unit_name(cell):
     return f"{cell.name}_cs"
+
+
+def plate_extent(kit, gds, cell):
+    """The extent of a cell's capacitor plates and their metals, from its GDS."""
+    layout, top = read_top(kit, gds, cell)
+    found = db.Region()
+    for pair in kit.data["gds"]["plates"]:
+        index = layout.find_layer(*pair)
+        if index is not None:
+            found.insert(top.begin_shapes_rec(index))
+    if found.is_empty():
+        raise ValueError(f"{kit.name}: {cell} has no capacitor plates in {gds}")
+    box = found.bbox().to_dtype(layout.dbu)
+    return Rect(box.left, box.bottom, box.right, box.top)
+
+
+def across(kit, name, west, east, width, spacing):
+    """How many storage units fit side by side from west, each followed by the spacing, before east."""
+    count = int((east - west + 1e-9) // (width + spacing))
+    if count < 1:
+        raise ValueError(f"{kit.name}: {name} finds no room for a storage unit west of the grgc's capacitors")
+    return count
 
 
 def generate(cell, gds, folder):
@@ -96,46 +120,58 @@ def generate(cell, gds, folder):
     cpb_line = wiring.line("cpb", x_port, cpb.at - LANDING)
     wiring.join(cpb, cpb_line)
 
-    # storage units in a row under the grgc, joined on the plates' own metal by a link above them; the link keeps
-    # clear of the units because the SKY130 unit brings its bottom plate up to that metal along one side
+    # storage units in rows over the grgc's arrays, west of its own capacitors, with their bottom plates on vss
+    # between g1 on the top plates and the wiring below; each column of units drops to a link of plate metal
+    # under the first row, which keeps above the switch and its clocks, and the link reaches g1 through a
+    # stack between the switch and the grgc
     above = bounding([grgc_box, switch_extent] + wiring.bounds())
+    taken = plate_extent(kit, grgc_gds, core.name)
+    spacing = 4 * gap
+    clocks = bounding([switch_extent] + [wiring.rect(wire) for wire in (cp, cp_line, cpb, cpb_line)])
     x_stack = kit.snap((switch_extent.x2 + grgc_box.x1) / 2)
-    y_link = kit.snap(above.y1 - 2 * gap - PLATE_WIRE / 2)
-    y_units = kit.snap(y_link - PLATE_WIRE / 2 - 2 * gap - plates.bbox.y2)
-    x_unit = kit.snap(x_stack - PLATE_WIRE / 2 - LANDING / 2 - plates.top.x1)
-    placed, plate_metal = [], []
-    for _ in units:
-        script.place(storage_cell, x_unit, y_units)
-        top = plates.top.moved(x_unit, y_units)
-        placed.append((plates.bbox.moved(x_unit, y_units), plates.bottom.moved(x_unit, y_units)))
+    y_link = kit.snap(clocks.y2 + spacing + PLATE_WIRE / 2)
+    west = kit.snap(above.x1 - plates.bbox.x1)
+    columns = across(kit, name, above.x1, taken.x1, plates.bbox.width, spacing)
+    placed, plate_metal, drops = [], [], {}
+    for index in range(len(units)):
+        row, column = divmod(index, columns)
+        x_unit = kit.snap(west + column * (plates.bbox.width + spacing))
+        y_unit = kit.snap(y_link + PLATE_WIRE / 2 + spacing - plates.bbox.y1 + row * (plates.bbox.height + spacing))
+        script.place(storage_cell, x_unit, y_unit)
+        top = plates.top.moved(x_unit, y_unit)
+        placed.append((plates.bbox.moved(x_unit, y_unit), plates.bottom.moved(x_unit, y_unit)))
         x = kit.snap(top.x1 + PLATE_WIRE / 2 + LANDING / 2)
-        plate_metal.append(Rect(x - PLATE_WIRE / 2, top.y2 - PLATE_WIRE, x + PLATE_WIRE / 2, y_link + PLATE_WIRE / 2))
-        x_unit = kit.snap(x_unit + plates.bbox.width + 4 * gap)
+        drops[x] = max(drops.get(x, top.y1), top.y1 + PLATE_WIRE)
+    for x, y in drops.items():
+        plate_metal.append(Rect(x - PLATE_WIRE / 2, y_link - PLATE_WIRE / 2, x + PLATE_WIRE / 2, y))
 
-    # the first unit's drop is under the stack
     stack(script, kit, x_stack, y_g1, 2, plates.metal + 1)
-    last = plate_metal[-1]
-    plate_metal += [Rect(x_stack - PLATE_WIRE / 2, y_link, x_stack + PLATE_WIRE / 2, y_g1 + PLATE_WIRE / 2),
-                    Rect(x_stack - PLATE_WIRE / 2, y_link - PLATE_WIRE / 2, last.x2, y_link + PLATE_WIRE / 2)]
+    plate_metal += [Rect(x_stack - PLATE_WIRE / 2, y_g1 - PLATE_WIRE / 2, x_stack + PLATE_WIRE / 2, y_link),
+                    Rect(min(x_stack, *drops) - PLATE_WIRE / 2, y_link - PLATE_WIRE / 2,
+                         max(x_stack, *drops) + PLATE_WIRE / 2, y_link + PLATE_WIRE / 2)]
     for rect in plate_metal:
         script.paint(top_metal, rect)
 
     wiring.check()
     wiring.paint(script)
 
-    # substrate ring on vss, strapped to both subcell rings and to every bottom plate
+    # substrate ring on vss, strapped to both subcell rings and to the bottom plates, row by row
     inner = bounding([above] + plate_metal + [box for box, _ in placed])
     outer = draw_ring(script, kit, "psub", inner, "vss")
     centre = ring_centre(kit, "psub", outer)
-    west, east = switch["vss"], grgc_pins["vss"]
-    for x, ring in ((west.x1 + half, west), (east.x2 - half, east)):
+    west_ring, east_ring = switch["vss"], grgc_pins["vss"]
+    for x, ring in ((west_ring.x1 + half, west_ring), (east_ring.x2 - half, east_ring)):
         x = kit.snap(x)
         script.paint(metal1, Rect(x - half, centre.y1 - half, x + half, ring.y2))
-    for _, bottom in placed:
+    plate = layer(kit, "metal", plates.metal)
+    for index, (_, bottom) in enumerate(placed):
         x = kit.snap(bottom.cx)
-        script.paint(layer(kit, "metal", plates.metal),
-                     Rect(x - LANDING / 2, centre.y1 - LANDING / 2, x + LANDING / 2, bottom.y1 + LANDING))
-        stack(script, kit, x, centre.y1, 1, plates.metal)
+        if index < columns:
+            script.paint(plate, Rect(x - LANDING / 2, centre.y1 - LANDING / 2, x + LANDING / 2, bottom.y1 + LANDING))
+            stack(script, kit, x, centre.y1, 1, plates.metal)
+        else:
+            below = placed[index - columns][1]
+            script.paint(plate, Rect(x - LANDING / 2, below.y2 - LANDING, x + LANDING / 2, bottom.y1 + LANDING))
 
     # ports, and g1 for the benches' probe
     for net, rect in (("x", wiring.rect(x_riser)), ("cp", wiring.rect(cp_line)), ("cpb", wiring.rect(cpb_line)),

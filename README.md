@@ -11,7 +11,7 @@ make        # build every layout and netlist of both kits from source and run si
 make test   # the tests, the headroom comparison, the ring check and signoff on both kits, as CI runs them
 ```
 
-`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` of the default cells and the size grid for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`. `python -m centroidcells.leakage` characterises the hold leakage into the storage net on SG13G2 (doc/leakage.rst), and `python -m centroidcells.copyrange --kit KIT` rewrites the generated copy range of `x` in `centroidcells/kits/KIT_copy_range.toml`, which the kit loader reads. `python -m centroidcells.pdleak --kit KIT` characterises the leakage into `pd` by term, and with `--sizing` the candidate sizes of Mrep and Mg (doc/channel.rst). `make build-defaults-KIT` builds the default cells, the channel and the benches without the grid, which is what the planted faults rebuild over a copy of the whole build. `make crossings` runs, outside CI, each channel bench's shortest case at slow and cold and at fast and hot at the low stretch supply, with V_M moved by 35 % either way, with the passives of the other corner, two reads in a row under photocurrent and a stored current stepped from 10 to 1 uA (`python -m centroidcells.crossings --kit KIT`, doc/channel.rst). `make rings` checks on the built GDS that every guard ring of a cell is one closed loop, a substrate ring around the devices outside the n-wells and an n-tap ring around the devices in its well. `centroidcells build --kit KIT --cell PRIMITIVE --param KEY=VALUE ...` builds one cell of any size, and `--list FILE` every `[[cell]]` of a TOML file.
+`make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` of the default cells and the size grid for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`. `python -m centroidcells.leakage` characterises the hold leakage into the storage net on SG13G2 (doc/leakage.rst), and `python -m centroidcells.copyrange --kit KIT` rewrites the generated copy range of `x` in `centroidcells/kits/KIT_copy_range.toml`, which the kit loader reads. `python -m centroidcells.pdleak --kit KIT` characterises the leakage into `pd` by term, and with `--sizing` the candidate sizes of Mrep and Mg (doc/channel.rst). `make build-defaults-KIT` builds the default cells, the channel and the benches without the grid, which is what the planted faults rebuild over a copy of the whole build. `make crossings` runs, outside CI, each channel bench's shortest case at slow and cold and at fast and hot at the low stretch supply, with V_M moved by 35 % either way, with the passives of the other corner, two reads in a row under photocurrent and a stored current stepped from 10 to 1 uA (`python -m centroidcells.crossings --kit KIT`, doc/channel.rst). `make crossings-extracted` runs the same cases on the channel that the last signoff run extracted (`build/signoff/KIT/netlists/channel.spice`, or the netlist that `EXTRACTED` names). `make rings` checks on the built GDS that every guard ring of a cell is one closed loop, a substrate ring around the devices outside the n-wells and an n-tap ring around the devices in its well. `centroidcells build --kit KIT --cell PRIMITIVE --param KEY=VALUE ...` builds one cell of any size, and `--list FILE` every `[[cell]]` of a TOML file.
 
 `make pictures` builds both kits and draws every default cell and a few of the grid as `doc/pictures/KIT/CELL.svg` for the reference pages (`python -m centroidcells.pictures --kit KIT --cell CELL` draws one). Magic reads the cell's GDS, flattens it and saves it as a .mag, and its rectangles are drawn by layer in the colours of the kit's KLayout layer properties. The layers, their Magic types, colours and stacking order are the `[picture]` table of the kit data. Rectangles that touch or overlap on one layer are merged, and the size in the title is that of the drawn layers, so implants and the p-well are not counted. The pictures are generated files and are not edited by hand. A missing GDS, a failed Magic run or a layout without paint on the drawn layers gives no picture and a non-zero exit.
 
