@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the package is taken from this tree, so a patched copy builds its own generators
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings crossings-extracted lock pending clean
+.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings crossings-extracted mc-full lock pending clean
 
 all: signoff
 
@@ -33,6 +33,14 @@ $(addprefix build-defaults-,$(KITS)): build-defaults-%: venv
 	$(PYTHON) -m centroidcells build --kit $* --root $(BUILD)
 
 signoff: $(addprefix signoff-,$(KITS))
+
+# the channel's behavioural model, which signoff loads into every simulation through [spice] osdi; OpenVAF writes
+# no file when it fails, and a missing openvaf stops make too
+$(BUILD)/veriloga/channel.osdi: veriloga/channel.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+$(addprefix build-,$(KITS)): $(BUILD)/veriloga/channel.osdi
 
 # signoff ends on SIGNOFF FAIL or ERROR with a non-zero exit, which stops make
 # the stage line gives wall time and the core-seconds of signoff and every tool it starts
@@ -63,6 +71,19 @@ pictures: build
 	        $(addprefix --cell ,$(GRID_PICTURES)) || status=1; \
 	done; exit $$status
 
+# the committed LEF of every cell that signoff/KIT.toml lists, copied from the build; signoff's rebuilt check
+# compares them with the build's own
+.PHONY: lef
+lef: build
+	@status=0; for kit in $(KITS); do \
+	    $(PYTHON) -m centroidcells.lef --kit $$kit --root $(BUILD) --out lef || status=1; \
+	done; exit $$status
+
+# the committed xschem symbols of every cell that signoff/KIT.toml lists and the channel's testbench of each kit
+.PHONY: symbols
+symbols: venv
+	$(PYTHON) -m centroidcells.symbols --out xschem
+
 # the crossing runs of the channel, outside CI: every case of both kits runs even when one kit fails
 crossings: $(addprefix build-defaults-,$(KITS))
 	@start=$$(date +%s); status=0; for kit in $(KITS); do \
@@ -77,6 +98,31 @@ crossings-extracted: venv
 	    $(PYTHON) -m centroidcells.crossings --kit $$kit --extracted $(subst %,$$kit,$(EXTRACTED)) \
 	        --root $(BUILD)/crossings-extracted || status=1; \
 	done; echo "stage crossings-extracted: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# 500 mismatch samples of the memory, compliance and gain benches at tt, outside CI; the yields and the gain sigma
+# go to doc/datasheet/mc_full_KIT.csv for the datasheets
+MC_BENCHES := memory compliance gain
+
+mc-full: $(addprefix build-defaults-,$(KITS))
+	@start=$$(date +%s); status=0; for kit in $(KITS); do \
+	    for bench in $(MC_BENCHES); do \
+	        signoff sim signoff/$$kit.toml $$bench --corner tt --samples 500 > $(BUILD)/mc-full-$$kit-$$bench.log 2>&1 \
+	            || { echo "mc-full: $$kit $$bench failed, see $(BUILD)/mc-full-$$kit-$$bench.log"; status=1; }; \
+	    done; \
+	    $(PYTHON) -m centroidcells.mcfull --kit $$kit --build $(BUILD) || status=1; \
+	done; echo "stage mc-full: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the datasheets of both kits from the last signoff runs, outside CI; DATASHEET_CONFIG names another
+# configuration (% for the kit), for example HEAD:signoff/%.toml for the one a run was made from
+.PHONY: datasheet
+DATASHEET_RUN ?= $(BUILD)/signoff/%
+DATASHEET_CONFIG ?= signoff/%.toml
+
+datasheet: venv
+	@start=$$(date +%s); status=0; for kit in $(KITS); do \
+	    $(PYTHON) -m centroidcells datasheet --kit $$kit --run $(subst %,$$kit,$(DATASHEET_RUN)) \
+	        --config $(subst %,$$kit,$(DATASHEET_CONFIG)) --out doc/datasheet --work $(BUILD)/datasheet || status=1; \
+	done; echo "stage datasheet: $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: pytest headroom rings signoff pending
 

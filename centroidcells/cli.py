@@ -6,6 +6,7 @@ from . import benches, compare, library
 from .devices import FitError
 from .kits import KITS, KitError, load_kit
 from .layout.magic import MagicError
+from .lef import write_lef
 from .sim import SimulationError
 
 BENCHES = ("switch", "tgate", "mirror", "grgc", "copier_memory", "copier_compliance", "copier_settle", "memory",
@@ -13,7 +14,7 @@ BENCHES = ("switch", "tgate", "mirror", "grgc", "copier_memory", "copier_complia
 
 
 def build_cells(cells, root):
-    """Netlist and layout of every cell under root/KIT, subcells included."""
+    """Netlist, layout and LEF of every cell under root/KIT, subcells included."""
     for cell in library.everything(cells):
         folder = Path(root) / cell.kit.name
         net = cell.write_netlist(folder / "netlist" / f"{cell.name}.spice")
@@ -21,7 +22,9 @@ def build_cells(cells, root):
             print(f"{cell.kit.name} {cell.name}: {net}, no layout generator yet")
             continue
         gds = cell.layout(folder / "gds" / f"{cell.name}.gds", folder / "magic" / cell.name)
-        print(f"{cell.kit.name} {cell.name}: {net} {gds}")
+        lef = write_lef(cell.kit, gds, folder / "lef" / f"{cell.name}.lef", folder / "lef_magic" / cell.name,
+                        cell.ports)
+        print(f"{cell.kit.name} {cell.name}: {net} {gds} {lef}")
 
 
 def build(kit_name, root, lists=(), primitive=None, pairs=(), benches_too=True):
@@ -57,8 +60,26 @@ def main(argv=None):
     limits.add_argument("--report", default="doc/headroom.rst")
     limits.add_argument("--pending", default="signoff/pending")
     limits.add_argument("--jobs", type=int, default=2)
+    sheet = commands.add_parser("datasheet", help="write the datasheets of one kit from a signoff run")
+    sheet.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    sheet.add_argument("--run", help="the signoff run's folder; default: build/signoff/KIT")
+    sheet.add_argument("--out", default="doc/datasheet")
+    sheet.add_argument("--config", help="default: signoff/KIT.toml")
+    sheet.add_argument("--pending", default="signoff/pending")
+    sheet.add_argument("--work", default="build/datasheet", help="folder of the generator's own simulations")
+    sheet.add_argument("--tables-only", action="store_true", help="no simulation: tables and pending rows only")
     args = parser.parse_args(argv)
     try:
+        if args.command == "datasheet":
+            from .datasheet import DatasheetError, generate
+            try:
+                for path in generate(args.kit, args.run or f"build/signoff/{args.kit}", args.out, args.config,
+                                     args.pending, work=args.work, tables_only=args.tables_only):
+                    print(f"datasheet {args.kit}: {path}")
+            except DatasheetError as error:
+                print(f"centroidcells datasheet: {error}", file=sys.stderr)
+                return 1
+            return 0
         if args.command == "headroom":
             for name in args.kit or KITS:
                 load_kit(name)

@@ -71,16 +71,20 @@ def from_entry(kit, entry, where="cell"):
         raise ParameterError(f"{where}: {primitive}: {error}") from None
 
 
-def read_list(kit, path):
-    """Every cell of a TOML file of [[cell]] tables."""
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise ParameterError(f"no cell list at {path}")
+        raise ParameterError(f"no {what} at {path}")
     with open(path, "rb") as handle:
         try:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise ParameterError(f"{path}: {error}") from None
+
+
+def read_list(kit, path):
+    """Every cell of a TOML file of [[cell]] tables."""
+    data = read_toml(path, "cell list")
     extra = sorted(set(data) - {"cell"})
     if extra:
         raise ParameterError(f"{path}: unknown key {', '.join(extra)}; the file holds [[cell]] tables")
@@ -88,6 +92,14 @@ def read_list(kit, path):
     if not entries:
         raise ParameterError(f"{path}: no [[cell]] table")
     return [from_entry(kit, entry, f"{path} cell {index + 1}") for index, entry in enumerate(entries)]
+
+
+def configured(path):
+    """The cell names of a signoff configuration's [library] list, in its order."""
+    cells = read_toml(path, "configuration").get("library", {}).get("cells")
+    if not cells:
+        raise ParameterError(f"{path}: no [library] cells")
+    return list(cells)
 
 
 def parse_value(text):

@@ -6,7 +6,7 @@ import jinja2
 
 from . import library
 from .kits import KITS, KitError, load_kit
-from .layout.magic import MagicError, read_mag, run_magic
+from .layout.magic import MagicError, load_from_gds, read_mag, run_magic
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -60,16 +60,7 @@ def flatten(kit, gds, folder):
     folder.mkdir(parents=True, exist_ok=True)
     mag = folder / f"{flat}.mag"
     mag.unlink(missing_ok=True)
-    body = (
-        f"gds read {{{gds.resolve()}}}\n"
-        f"if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} {{\n"
-        f"    error \"{gds.name} has no cell {cell}\"\n"
-        f"}}\n"
-        f"load {cell} -silent\n"
-        f"flatten -nolabels {flat}\n"
-        f"load {flat} -silent\n"
-        f"save {flat}\n"
-    )
+    body = load_from_gds(gds, cell) + f"flatten -nolabels {flat}\nload {flat} -silent\nsave {flat}\n"
     run_magic(kit, body, folder, "flatten")
     if not mag.is_file():
         raise PictureError(f"magic did not save {mag}")

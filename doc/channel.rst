@@ -2036,3 +2036,158 @@ The noise bench is the longest of the channel's benches.
 In the signoff runs of this change on the extracted channel, the SKY130 configuration (``taskset -c 2,3``) took 852 s of wall time, 1484 s of user and 135 s of system time, and the SG13G2 configuration (``taskset -c 0,1``, at the same time) took 1000 s, 1807 s and 74 s, both under the 2700 core-seconds (45 core-minutes) of the plan.
 On the schematic, the CI run of the change that added the bench gave 1163 and 99 s on SKY130 and 1532 and 55 s on SG13G2.
 CI prints the stage time of each kit's signoff.
+
+Behavioural model
+-----------------
+
+``veriloga/channel.va`` is a behavioural view of the channel's terminals for system simulation, the module ``channel_va`` with the ports of the channel in the same order.
+It is a view and not a signed-off block, so it uses ideal elements inside.
+Its parameters are the model cards of ``veriloga/channel_KIT.params.spice``, one card for each corner of ``signoff/KIT.limits.toml`` and named ``channel_va_CORNER``, which ``python -m centroidcells.model --kit KIT`` writes from the last signoff run in ``build/signoff/KIT``.
+The build compiles the module with OpenVAF into ``build/veriloga/channel.osdi`` (``make build-KIT``), and both configurations load that file into every simulation through ``[spice] osdi``.
+An instance is ``NNAME vdd vss pd out iset ibias rst rstb cp cpb rd rdb channel_va_tt``.
+
+Equations
+~~~~~~~~~
+
+Mrep and Mg follow one EKV law of the source-gate voltage with a mobility term, I = Ispec s^2 / (1 + theta s) with s = ln(1 + exp((VSG - VT) / (2 S))).
+The ``iset`` pin draws that current from ``vdd`` at VSG = V(vdd) - V(iset), so it settles at the reset level of the programmed current.
+While ``rst`` is high, ``pd`` is tied to ``iset`` through ``rreset``.
+``pd`` carries its own capacitance, ``cpd + cpd_slope (V(pd) - cpd_v)``, beside the photodiode, and a leakage current into it that is interpolated linearly in V(pd) between the four reset levels of the memory bench and held constant beyond them.
+Mg carries ``ratio`` times the law at the voltage of ``pd``.
+
+While ``cp`` is high, the stored current follows the current of Mg with the time constant ``tau``.
+In hold it drifts by ``droop`` (in A/s, in the output's sense), and the output is offset by ``offset``, both interpolated linearly in the stored current between 1, 2, 5 and 10 uA.
+While ``rd`` is high, the current out of ``out`` is the current of Mg times tanh(V(vdd, out) / ``knee_high``) less the stored current less the offset times tanh(V(out) / ``knee_low``), each tanh divided by its value at vdd/2, less (V(out) - vdd/2) / ``rout``.
+The switches scale their terms by the clock's voltage over vdd.
+``vdd`` also carries ``idd`` to ``vss``, and ``ibias`` is loaded by 600 kohm to ``vdd``, which is not fitted.
+
+Fit
+~~~
+
+.. list-table:: Sources of the parameters, all on the extracted channel
+   :header-rows: 1
+
+   * - parameter
+     - source
+   * - ispec, vth, slope, theta, ratio
+     - least squares over the four reset levels of the memory bench (``pd`` at 3 us) and the transfer runs
+   * - cpd, cpd_slope, cpd_v
+     - the charge of each transfer run over its drop of ``pd``, less the photodiode's 5 pF, a line in V(pd)
+   * - leakage into pd
+     - the move of ``pd`` of each level of the memory bench over its 99 us, times the photodiode and cpd
+   * - offset, droop
+     - the injection and drift of each level of the memory bench, with gm times the move of ``pd`` taken off the drift
+   * - tau
+     - ``copier_settle.settle_ns`` over ln(9 uA / 10 nA)
+   * - rreset
+     - ``tgate.ron_kohm``, the largest on-resistance of the reset gate from 0 to vdd, which overstates it at the reset levels
+   * - rout, knee_low, knee_high
+     - ``rout_mohm``, ``low_out_v`` (10 uA held falls by 100 nA) and ``high_signal_v`` (Mg at 20 uA falls by 100 nA) of the compliance bench
+   * - idd
+     - the ``supply_current`` row less the 10 uA of Mrep, the 20 uA of Mg at full scale and ``ibias``
+
+The transfer runs are the generator's own ngspice runs of ``characterisation/transfer.sp.j2`` with the header and the extracted netlist of signoff's noise run of each corner (``build/signoff/KIT/spec/noise/CORNER``).
+Each holds eight channels at 1, 2, 5 and 10 uA stored and integrates a photocurrent for 10 us from 4 us into the hold, a nominal drop of 25 or 75 mV, and it reads the output 2 us after the integration less the output at 3.9 us.
+The gain bench's own figure is not used, because its output before the integration is taken at 2.05 us, 43 ns after the read gate closes, when the output is still settling.
+On SKY130 at tt and 1 uA stored it reads -149 nA there and -110 nA at 2.099 us, against an injection of -1.4 nA once settled (a copy of the noise run's gain deck with two more measures), so that figure stands about 12 % above the transfer runs.
+Over the eleven corners the law meets the reset levels within 0.29 to 0.89 mV on SKY130 and 1.24 to 1.96 mV on SG13G2, and the transfer runs within 0.46 to 1.65 % and 0.44 to 1.21 %, the largest of each corner being written in the card's file.
+A law without the mobility term missed the transfer runs by up to 6 % on SKY130.
+The generator reads every log and row before its first run, and a missing or unparsed figure, a row of another netlist or a memory bench log that does not match ``values.csv`` fails it.
+It takes about 90 s a kit on one core.
+
+The cards come from the runs of this layout in ``build/signoff/sky130`` (channel.gds sha256 923537f8fec8) and ``build/signoff/sg13g2`` (60dce87e469f), which the first line of each file names.
+
+.. list-table:: Parameters at the corners of the comparison (tt, ss_cold, ff_hot)
+   :header-rows: 1
+
+   * - parameter
+     - SKY130
+     - SG13G2
+   * - ispec (uA)
+     - 15.4, 13.9, 17.0
+     - 1.13, 0.97, 1.42
+   * - vth (V)
+     - 1.137, 1.236, 1.049
+     - 0.332, 0.417, 0.245
+   * - slope (mV)
+     - 45.0, 35.2, 52.8
+     - 26.8, 21.2, 32.3
+   * - theta
+     - 0.984, 1.148, 0.941
+     - 0.032, 0.043, 0.032
+   * - ratio
+     - 0.984, 0.989, 0.988
+     - 0.986, 0.968, 0.993
+   * - cpd (fF) at cpd_v (V)
+     - 389 at 0.477, 416 at 0.364, 372 at 0.579
+     - 102 at 0.635, 103 at 0.560, 103 at 0.720
+   * - cpd_slope (fF/V)
+     - -491, -600, -431
+     - -123, -118, -181
+   * - leakage into pd at 10 and 1 uA stored (pA)
+     - 2.41 and 1.38, 3.02 and 2.13, 3.53 and 2.37
+     - 5.78 and -2.82, 2.69 and 0.16, 25.7 and -16.5
+   * - offset at 1 and 10 uA (nA)
+     - -1.39 and -18.6, -2.19 and -18.1, -0.82 and -18.7
+     - -1.73 and -14.0, -1.97 and -11.3, -1.41 and -15.3
+   * - droop at 1 and 10 uA (nA/ms)
+     - 15.3 and 148, 19.3 and 170, 44.6 and 381
+     - -7.7 and 52.0, 0.3 and 26.9, -162 and 25.3
+   * - tau (ns)
+     - 34.5, 29.9, 34.7
+     - 56.1, 67.9, 60.3
+   * - rreset (kohm)
+     - 24.9, 659, 5.2
+     - 4.6, 49.3, 1.7
+   * - rout (Mohm)
+     - 122, 93, 139
+     - 20.0, 16.8, 20.4
+   * - knee_low, knee_high (mV)
+     - 57 and 165, 51 and 168, 64 and 167
+     - 48 and 135, 38 and 122, 58 and 144
+   * - idd (uA)
+     - 6.0, 5.9, 6.0
+     - 5.9, 5.8, 6.1
+
+Comparison
+~~~~~~~~~~
+
+The bench ``model`` is ``python -m centroidcells.model --kit KIT --compare``, which signoff runs at each corner of its rows with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+It renders ``benches/model.sp.j2``, in which eight extracted channels and eight instances of the model of that corner run the read of the phase table side by side, with the photodiode and the read filter of the other benches.
+Four are dark at 1, 2, 5 and 10 uA stored, and four integrate a photocurrent from 2.1 us to the read at 102 us, of 1.5 or 3 nA, a drop of about 30 or 60 mV, at 1 and 10 uA stored.
+The run takes signoff's start-up file, which loads the compiled model.
+The bench prints each read on both sides, the read-current difference in % of the extracted read under photocurrent, the memory-error difference in nA of each dark read, and the largest of each (``read_pct``, ``memory_na``), which the rows ``model_read`` (at most 2 %) and ``model_memory`` (at most 20 nA) judge at tt, ss_cold and ff_hot.
+
+.. list-table:: Largest differences, model against the extracted channel
+   :header-rows: 1
+
+   * - corner
+     - SKY130 read
+     - SKY130 memory
+     - SG13G2 read
+     - SG13G2 memory
+   * - tt
+     - 0.90 % (1 uA, 30 mV)
+     - 0.04 nA
+     - 0.88 % (10 uA, 30 mV)
+     - 0.10 nA
+   * - ss_cold
+     - 0.73 % (10 uA, 30 mV)
+     - 0.03 nA
+     - 1.40 % (10 uA, 30 mV)
+     - 0.18 nA
+   * - ff_hot
+     - 1.08 % (1 uA, 30 mV)
+     - 0.13 nA
+     - 0.60 % (10 uA, 30 mV)
+     - 0.21 nA
+
+These come from ``signoff sim build/va_KIT.toml model`` on copies of ``signoff/KIT.toml`` of this change, with the layout of the runs that the cards came from.
+At tt the extracted reads under photocurrent are 578, 1420, 2760 and 5838 nA on SKY130 (the model 583, 1427, 2757 and 5852 nA) and 899, 2268, 3424 and 7344 nA on SG13G2 (894, 2267, 3394 and 7303 nA).
+The memory error is fitted on the same dark read, so its row checks the model's implementation and the split of the drift between ``pd`` and the copier, not a prediction.
+The read current is compared at other drops and a longer integration than those of the fit.
+The comparison took 19 s on SKY130 and 20 s on SG13G2 for the three corners on one core.
+The settling, the reset, the knees, the output resistance and the supply current of the model are not compared with the channel.
+
+``tests/test_model.py`` compiles ``channel.va`` with OpenVAF and runs the model alone for one read at 10 uA stored with a hand-written card.
+Its drop of ``pd`` is the photocurrent's charge over 5 pF and cpd within 0.5 % (9.61 mV), its dark read is the card's offset within 0.2 nA (-10.00 nA), and its signal (782.3 nA) is gm times the drop within 5 % (770.9 nA, the rest being the law's curvature) and the law itself within 0.5 % (783.6 nA).

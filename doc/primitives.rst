@@ -344,6 +344,21 @@ A lone guard ring is not in the grid.
 It holds no device, and signoff's lvs refuses a schematic without one ("the schematic holds no device", seen on a signoff run of a configuration that listed two lone rings).
 Every other cell of the library carries one or two rings, which are signed off with it and checked for closure by ``make rings``.
 
+LEF views
+---------
+
+The build writes the LEF abstract of every cell it draws to ``build/KIT/lef/CELL.lef``, right after its GDS (``centroidcells/lef.py``).
+Magic reads the GDS back and writes it with ``lef write -pinonly`` as a macro of class BLOCK.
+Each port becomes a PIN of exactly its labelled rectangle on its labelled metal, which is first metal for the primitives and second metal at the west edge for the channel, whose supplies are also labelled on its rings in first metal.
+All other paint of the kit's LEF layers is OBS, including the rest of each port's net, local interconnect and the wells on SKY130, and gate poly and the MIM plates on SG13G2.
+Labels that are not ports, such as the channel's ``xcopier_g1``, give no PIN.
+The SIZE is Magic's box of the paint, which on SG13G2 is 0.1 um a side wider than the GDS where the p-well reaches past the ring.
+The build stops on a cell whose LEF has no PIN, misses a port or has a PIN that is not one.
+
+``make lef`` builds both kits and copies the LEF of every cell in the ``[library]`` list of ``signoff/KIT.toml`` to ``lef/KIT/``, where it is committed (``python -m centroidcells.lef --kit KIT`` copies one kit from an existing build).
+Both configurations name these files as ``lef``, so signoff's lef check holds each to its layout, and as a ``[[rebuilt]]`` view, so a committed LEF that differs from the one just built fails.
+``signoff run --only lef,rebuilt`` on copies of both configurations passed all 120 lef items and 40 rebuilt files on SKY130 and all 117 and 39 on SG13G2, and two builds in a row gave byte-equal files.
+
 Pictures
 --------
 

@@ -17,6 +17,17 @@ class MagicError(RuntimeError):
     pass
 
 
+def load_from_gds(gds, cell):
+    """Magic Tcl that reads a GDS file and loads its cell of that name, and stops when the file has none."""
+    return (
+        f"gds read {{{Path(gds).resolve()}}}\n"
+        f"if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} {{\n"
+        f"    error \"{Path(gds).name} has no cell {cell}\"\n"
+        f"}}\n"
+        f"load {cell} -silent\n"
+    )
+
+
 def run_magic(kit, body, folder, name):
     """Run one Tcl body in batch Magic in its own folder and return the log text."""
     folder = Path(folder)

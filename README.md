@@ -12,8 +12,15 @@ make test   # the tests, the headroom comparison, the ring check and signoff on 
 ```
 
 `make` writes `build/KIT/gds/CELL.gds` and `build/KIT/netlist/CELL.spice` of the default cells and the size grid for `sky130` and `sg13g2`, then runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml`. Both commands first make `.venv` with the package and its test extra (`pip install -e ".[test]"`) unless the Python on the path already has them, so a fresh clone needs no other step. `make headroom` fits the square-law parameters of both kits, compares the equations of Appendix D with ngspice sweeps and rewrites `doc/headroom.rst`; every configuration that misses must have its row in `signoff/pending`. `python -m centroidcells.leakage` characterises the hold leakage into the storage net on SG13G2 (doc/leakage.rst), and `python -m centroidcells.copyrange --kit KIT` rewrites the generated copy range of `x` in `centroidcells/kits/KIT_copy_range.toml`, which the kit loader reads. `python -m centroidcells.pdleak --kit KIT` characterises the leakage into `pd` by term, and with `--sizing` the candidate sizes of Mrep and Mg (doc/channel.rst). `make build-defaults-KIT` builds the default cells, the channel and the benches without the grid, which is what the planted faults rebuild over a copy of the whole build. `make crossings` runs, outside CI, each channel bench's shortest case at slow and cold and at fast and hot at the low stretch supply, with V_M moved by 35 % either way, with the passives of the other corner, two reads in a row under photocurrent and a stored current stepped from 10 to 1 uA (`python -m centroidcells.crossings --kit KIT`, doc/channel.rst). `make crossings-extracted` runs the same cases on the channel that the last signoff run extracted (`build/signoff/KIT/netlists/channel.spice`, or the netlist that `EXTRACTED` names). `make rings` checks on the built GDS that every guard ring of a cell is one closed loop, a substrate ring around the devices outside the n-wells and an n-tap ring around the devices in its well. `centroidcells build --kit KIT --cell PRIMITIVE --param KEY=VALUE ...` builds one cell of any size, and `--list FILE` every `[[cell]]` of a TOML file.
+`python -m centroidcells.model --kit KIT` fits the cards of the channel's Verilog-A model (`veriloga/channel.va`, compiled by `make build-KIT` into `build/veriloga/channel.osdi`) from the last signoff run and rewrites `veriloga/channel_KIT.params.spice`, and the bench `model` compares the model with the extracted channel (doc/channel.rst, Behavioural model).
 
 `make pictures` builds both kits and draws every default cell and a few of the grid as `doc/pictures/KIT/CELL.svg` for the reference pages (`python -m centroidcells.pictures --kit KIT --cell CELL` draws one). Magic reads the cell's GDS, flattens it and saves it as a .mag, and its rectangles are drawn by layer in the colours of the kit's KLayout layer properties. The layers, their Magic types, colours and stacking order are the `[picture]` table of the kit data. Rectangles that touch or overlap on one layer are merged, and the size in the title is that of the drawn layers, so implants and the p-well are not counted. The pictures are generated files and are not edited by hand. A missing GDS, a failed Magic run or a layout without paint on the drawn layers gives no picture and a non-zero exit.
+
+The datasheets of the channel (doc/datasheet/channel_sky130.rst and doc/datasheet/channel_sg13g2.rst) and of each family of primitives (doc/datasheet/KIT/) are generated from the last signoff run of each kit by `make datasheet` (`centroidcells datasheet --kit KIT`), outside CI. `make mc-full`, also outside CI, runs 500 mismatch samples of the memory, compliance and gain benches at tt on both kits (`signoff sim signoff/KIT.toml BENCH --corner tt --samples 500`) and writes the two yields and the gain sigma to doc/datasheet/mc_full_KIT.csv (`python -m centroidcells.mcfull --kit KIT`), which the datasheets show.
+
+`make symbols` rewrites the xschem symbols of every cell that `signoff/KIT.toml` lists and the channel's testbench `xschem/KIT/channel_tb.sch` of each kit (`python -m centroidcells.symbols`), which `xschem -n -s -q -x --rcfile xschem/xschemrc` netlists in batch into a deck for ngspice (doc/xschem.rst).
+
+The build also writes the LEF abstract of every cell it draws, `build/KIT/lef/CELL.lef`, with Magic's `lef write -pinonly` from the cell's GDS: each port is a PIN on the metal where it is labelled, and all other metal is OBS (doc/primitives.rst). `make lef` rebuilds both kits and rewrites the committed copies under `lef/KIT/` of every cell that `signoff/KIT.toml` lists. Their first lines say that they are generated, and they are never edited by hand. Signoff's lef check holds each to its layout, and its rebuilt check fails when a committed LEF differs from the one just built, so `make lef` must be run and its files committed after every change of a layout.
 
 ## Tools
 
@@ -38,8 +45,13 @@ The locked specification (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.t
 | centroidcells/noise.py | the channel's noise bench: `.noise` spectra by device, trnoise sources, the reads and their bound, and the self-checks |
 | centroidcells/crossings.py | the crossing runs of the channel |
 | centroidcells/coupling.py | the wiring capacitance from the clocks to g1 and pd in an extracted channel |
+| centroidcells/model.py, veriloga/ | the channel's Verilog-A model, the fit of its cards from a signoff run and its comparison bench |
 | centroidcells/pictures.py | the SVG layout pictures of the reference pages, drawn from Magic's flattened cells |
+| centroidcells/symbols.py | the xschem symbols of the signoff cells and the channel's testbench, and the batch netlisting of the testbench |
+| centroidcells/lef.py | the LEF abstract of a built cell, written by Magic and checked against its ports, and the copy of the listed ones |
 | characterisation/ | the decks of the fits, the five cascode configurations, the leakage of g1 and pd, the copy range and the sizing of Mrep and Mg |
 | signoff/ | signoff configurations, locked limits and the pending list |
+| xschem/ | the generated xschem symbols of every signoff cell and the channel's testbench of each kit (xschem/KIT/), and the rc file of the batch netlisting |
+| lef/ | the generated LEF of every listed cell of each kit (lef/KIT/CELL.lef) |
 | doc/ | reference pages, the design review table and the generated layout pictures (doc/pictures/KIT/) |
 | tests/ | pytest, with tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere) and tests/faults/ (planted faults) |
