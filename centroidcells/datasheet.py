@@ -433,7 +433,8 @@ def git_revision(root, revision):
     return done.stdout.strip()
 
 
-def git_state(root):
+def git_state(root, out=None):
+    """The commit, and whether the tracked files differ from it outside the pages' own folder."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
         if done.returncode != 0:
@@ -441,7 +442,10 @@ def git_state(root):
         return done.stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
-    changed = bool(git("status", "--porcelain", "--untracked-files=no"))
+    paths = ["--", "."]
+    if out is not None and Path(out).resolve().is_relative_to(Path(root).resolve()):
+        paths.append(f":!{Path(out).resolve().relative_to(Path(root).resolve())}")
+    changed = bool(git("status", "--porcelain", "--untracked-files=no", *paths))
     return commit, changed
 
 
@@ -1004,8 +1008,8 @@ def generate(kit_name, run, out="doc/datasheet", config=None, pending="signoff/p
     values = read_values(run / "spec" / "values.csv")
     figures = [judge(row, values.get(row.name, []), table.get(row.text)) for row in config.rows]
     listed = read_pending(pending)
-    commit, changed = git_state(root)
     out = Path(out)
+    commit, changed = git_state(root, out if out.is_absolute() else root / out)
     mc = read_mc(out / f"mc_full_{kit.name}.csv", {row.name for row in config.rows})
     for cell in config.cells:
         family_of(cell)

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -214,3 +215,22 @@ def test_configuration_at_a_commit():
     assert "memory_error" in [row.name for row in found.rows] and "channel" in found.cells
     with pytest.raises(DatasheetError, match="no configuration"):
         datasheet.read_configuration("HEAD:signoff/nokit.toml", REPO)
+
+
+def test_pages_of_an_earlier_kit_do_not_count_as_changes(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost", *words], cwd=tmp_path,
+                       check=True, capture_output=True)
+
+    (tmp_path / "doc" / "datasheet").mkdir(parents=True)
+    (tmp_path / "doc" / "datasheet" / "channel_sky130.rst").write_text("old\n")
+    (tmp_path / "Makefile").write_text("all:\n")
+    git("init", "-q")
+    git("add", "-A")
+    git("commit", "-q", "-m", "pages")
+    out = tmp_path / "doc" / "datasheet"
+    (out / "channel_sky130.rst").write_text("new\n")
+    assert datasheet.git_state(tmp_path, out)[1] is False
+    assert datasheet.git_state(tmp_path)[1] is True
+    (tmp_path / "Makefile").write_text("all: test\n")
+    assert datasheet.git_state(tmp_path, out)[1] is True
