@@ -1253,6 +1253,9 @@ Every binding row is met on both kits.
 The noise figure is the 95 % upper bound at the first look that decides the row, so at a corner where the row is met it sits close under 300 uV whatever the spread, and its worst corner moves from run to run because trnoise does not repeat.
 On the layout before Cs moved over the arrays the same bench gave 297.6 uV at tt on SKY130 (from five reads at 10 uA stored, whose estimate is 125 uV) and 271.4 uV at sf_cold on SG13G2.
 
+``make mc-full`` runs the three Monte Carlo benches at tt over 500 samples instead of 40, outside CI, and writes ``doc/datasheet/mc_full_KIT.csv``.
+Its run on the layout with Cs over the arrays (commit 99ee9b0, with only the ``mc-full`` target and ``centroidcells/mcfull.py`` not yet committed, and the three SG13G2 benches started by hand with the same ``signoff sim`` commands at the same time) gave both yields at 1.0 on both kits, so every one of the 500 samples held the memory and compliance rows, and a gain sigma over mean of 0.59 % on SKY130 and 0.72 % on SG13G2, against 1.5 %.
+
 Three figures move by more than 20 % on extraction.
 The memory error on SKY130 falls from 18.8 nA to 11.5 nA at the worst corner, while SG13G2 stays within 1 %.
 The extracted netlist gives every device its drawn source and drain areas, which the schematic leaves out, and adds the wiring capacitance, 0.10 pF of it on ``g1``.
