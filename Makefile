@@ -52,9 +52,11 @@ pytest: venv
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the stage line gives wall time and the core-seconds of the stage and its ngspice runs
 headroom: venv
-	@start=$$(date +%s); $(PYTHON) -m centroidcells headroom --root $(BUILD)/headroom --report doc/headroom.rst; \
-	status=$$?; echo "stage headroom: $$(( $$(date +%s) - start )) s"; exit $$status
+	@TIMEFORMAT="stage headroom: %0R s wall, %0U s user, %0S s sys"; \
+	time { $(PYTHON) -m centroidcells headroom --root $(BUILD)/headroom --report doc/headroom.rst; status=$$?; }; \
+	exit $$status
 
 rings: $(addprefix rings-,$(KITS))
 

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -103,6 +104,13 @@ def ascending(x, y):
     return x[order], y[order]
 
 
+def fresh(*folders):
+    """Remove what an earlier run left in each folder, so that no old sweep file can be read."""
+    for folder in folders:
+        if Path(folder).exists():
+            shutil.rmtree(folder)
+
+
 def settings(kit):
     try:
         return dict(kit.data["headroom"])
@@ -136,62 +144,167 @@ def closed_forms(name, circuit, values):
     return voltage, span.high
 
 
+def fit_sources(kit, size, corner, temp, folder, vds, window, sources):
+    """Fits of one device size at each source voltage of sources (name to VSB), from one ngspice run.
+
+    Each further VSB is swept in the same deck after an alter of vs, so the model library is
+    loaded once. The sweep files are the same as from a deck of their own.
+    """
+    w, l = size
+    device = kit.device("nmos")
+    device.check(w, l, f"nmos {w:g}/{l:g}")
+    low, high = window
+
+    def deck(name, vsb):
+        text = devices.render(kit, "device.sp.j2", device=device, w=w, l=l, corner=corner, temp=temp, vsb=vsb,
+                              vds=vds, vgs=0, step=0.005, current=math.sqrt(low * high), sign=1,
+                              models=model_lines(kit, corner))
+        text = text.replace("transfer.txt", f"{name}_transfer.txt").replace("output.txt", f"{name}_output.txt")
+        return text.replace('echo "vop = ', f'echo "vop_{name} = ')
+
+    names = list(sources)
+    lines = deck(names[0], sources[names[0]]).splitlines()
+    end = lines.index("quit")
+    for name in names[1:]:
+        more = deck(name, sources[name]).splitlines()
+        lines[end:end] = [f"alter vs dc = {sources[name]}"] + more[more.index("set wr_vecnames") + 1:more.index("quit")]
+        end = lines.index("quit")
+    folder = Path(folder)
+    label = f"{kit.name} nmos {w:g}/{l:g} {corner} {temp} C"
+    try:
+        output = run_deck(kit, "\n".join(lines) + "\n", folder, "device")
+        figures(output, [f"vop_{name}" for name in names])
+    except SimulationError as error:
+        raise devices.FitError(f"{label}: sweep failed: {error}") from None
+    fits = {}
+    for name in names:
+        vgs, current = devices.read_sweep(folder / f"{name}_transfer.txt")
+        drain, output_current = devices.read_sweep(folder / f"{name}_output.txt")
+        n, slope_residual = devices.slope_factor(vgs, current, temp, devices.WEAK_INVERSION * w / l)
+        vt, beta, residual = devices.strong_inversion(vgs, current, n, window)
+        va = devices.early_voltage(drain, output_current)
+        fits[name] = devices.Fit(devices.Law(vt, beta, n, va), kit.name, "nmos", w, l, corner, temp,
+                                 sources[name], residual, slope_residual, tuple(window))
+    return fits
+
+
 def fit_laws(kit, corner, temp, folder, values):
-    """Fits of T1, T3 and T2 at the source voltage it sits on in each cascode."""
+    """Fits of T1, T3 and T2 at the source voltage it sits on in each cascode, in two ngspice runs."""
     window = tuple(values["fit_window"])
     vds = values["vdd"]
 
-    def one(role_size, name, vsb=0.0):
-        return devices.fit(kit, "nmos", *role_size, corner, temp, folder / name, vds, window, vsb)
+    def runs(wanted, round_name):
+        # one run per device size; the same size and VSB is fitted once
+        fits, groups = {}, {}
+        for name, (size, vsb) in wanted.items():
+            groups.setdefault(tuple(size), {}).setdefault(vsb, []).append(name)
+        for number, (size, by_vsb) in enumerate(groups.items()):
+            found = fit_sources(kit, size, corner, temp, folder / f"{round_name}_{number}", vds, window,
+                                {names[0]: vsb for vsb, names in by_vsb.items()})
+            for vsb, names in by_vsb.items():
+                fits.update((name, found[names[0]]) for name in names)
+        return fits
 
-    fits = {"t1": one(values["t1"], "t1")}
-    fits["t3"] = fits["t1"] if values["t3"] == values["t1"] else one(values["t3"], "t3")
+    first = {"t1": (values["t1"], 0.0), "t2_grgc": (values["t2"], round(values["v_m"], 3))}
+    if values["t3"] != values["t1"]:
+        first["t3"] = (values["t3"], 0.0)
+    fits = runs(first, "first")
+    fits.setdefault("t3", fits["t1"])
     t1, t3 = fits["t1"].law, fits["t3"].law
     sources = {
         "obc": headroom.saturation(t1, values["current"]),
         "fbc": headroom.saturation(t1, values["current"]),
         "rgc": t3.vgs(values["reference"]),
-        "grgc": values["v_m"],
     }
-    for name, vsb in sources.items():
-        fits[f"t2_{name}"] = one(values["t2"], f"t2_{name}", round(vsb, 3))
-    return fits
+    fits.update(runs({f"t2_{name}": (values["t2"], round(vsb, 3)) for name, vsb in sources.items()}, "second"))
+    order = ("t1", "t3", "t2_obc", "t2_fbc", "t2_rgc", "t2_grgc")
+    return {key: fits[key] for key in order}
 
 
-def simulate(kit, name, corner, temp, folder, values, laws):
+def cascode_deck(kit, name, corner, temp, values, laws):
     t1, t2 = laws["t1"], laws.get(f"t2_{name}")
     obc = None
     if name == "obc":
         obc = {"vt": f"{t2.vt:.5g}", "n1": f"{t1.n:.5g}", "n2": f"{t2.n:.5g}",
                "beta1": f"{t1.beta:.5g}", "beta2": f"{t2.beta:.5g}"}
     low, high = values["sweep"]
-    deck = devices.render(
+    return devices.render(
         kit, "cascode.sp.j2", config=name, nmos=kit.device("nmos"), corner=corner, temp=temp,
         models=model_lines(kit, corner), vdd=values["vdd"], current=values["current"],
         t1=values["t1"], t2=values["t2"], t3=values["t3"], obc=obc, v_r=values["v_r"],
         reference=values["reference"], v_m=values["v_m"], gain=values["gain"], step=0.005,
         v_fixed=values["vdd"], sweep_low=low, sweep_high=high, sweep_step=low / 4)
+
+
+def merged(kit, decks):
+    """Several cascode decks as one, each circuit in a subcircuit of its own and its sweeps run in turn.
+
+    The model library is then loaded once, which is most of the run time on SKY130.
+    """
+    head, bodies, commands = [], [], []
+    for name, text in decks:
+        lines = text.splitlines()
+        control = lines.index(".control")
+        netlist_start = next(index for index, line in enumerate(lines) if line.startswith("vdd "))
+        if not head:
+            head = [f"* {' '.join(name for name, _ in decks)} output sweeps in one run ({kit.name})",
+                    *lines[1:netlist_start]]
+        elif lines[1:netlist_start] != head[1:]:
+            raise SimulationError(f"{name}: its deck header differs from the first deck's")
+        block = f"x{name}"
+        bodies += [f".subckt {name}_block", *lines[netlist_start:control], ".ends", f"{block} {name}_block"]
+        for line in lines[lines.index("set wr_vecnames", control) + 1:lines.index("quit", control)]:
+            line = re.sub(r"\bvout\b", f"v.{block}.vout", line)
+            line = re.sub(r"\biin\b", f"i.{block}.iin", line)
+            line = re.sub(r"\b(voltage|current)\.txt\b", rf"{name}_\1.txt", line)
+            commands.append(line)
+    return "\n".join([*head, *bodies, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                      *commands, "quit", ".endc", ".end"]) + "\n"
+
+
+def simulate(kit, names, corner, temp, folder, values, laws):
+    """Output-voltage and current limits of each configuration in names, from one ngspice run."""
+    decks = [(name, cascode_deck(kit, name, corner, temp, values, laws)) for name in names]
+    if len(decks) == 1:
+        name, text = decks[0]
+        files = {name: ("voltage.txt", "current.txt")}
+    else:
+        name, text = "cascodes", merged(kit, decks)
+        files = {name: (f"{name}_voltage.txt", f"{name}_current.txt") for name in names}
     try:
-        run_deck(kit, deck, folder, name)
+        run_deck(kit, text, folder, name)
     except SimulationError as error:
-        raise devices.FitError(f"{kit.name} {name} {corner}: {error}") from None
-    voltage = ascending(*devices.read_sweep(folder / "voltage.txt"))
-    current = ascending(*devices.read_sweep(folder / "current.txt"))
-    return voltage_limit(*voltage), current_limit(*current)
+        raise devices.FitError(f"{kit.name} {'+'.join(names)} {corner}: {error}") from None
+    limits = {}
+    for name, (voltage, current) in files.items():
+        voltage = ascending(*devices.read_sweep(Path(folder) / voltage))
+        current = ascending(*devices.read_sweep(Path(folder) / current))
+        limits[name] = voltage_limit(*voltage), current_limit(*current)
+    return limits
 
 
 def characterise(kit_name, corner, temp, root):
     kit = load_kit(kit_name)
     values = settings(kit)
+    unknown = set(values.get("shared_run", ())) - set(headroom.CONFIGURATIONS)
+    if unknown:
+        raise devices.FitError(f"{kit.name}: unknown configurations in shared_run: {', '.join(sorted(unknown))}")
     folder = Path(root) / kit.name / f"{corner}_{temp}"
+    fresh(folder / "fits", folder / "cascodes", *(folder / name for name in headroom.CONFIGURATIONS))
     fits = fit_laws(kit, corner, temp, folder / "fits", values)
     laws = {key: fit.law for key, fit in fits.items()}
     rows = []
     label = f"{corner} {temp} C"
     low, high = values["sweep"]
+    # the configurations a kit lists under shared_run share one ngspice run, the others run alone
+    shared = list(values.get("shared_run", ()))
+    limits = simulate(kit, shared, corner, temp, folder / "cascodes", values, laws) if shared else {}
+    for name in headroom.CONFIGURATIONS:
+        if name not in limits:
+            limits.update(simulate(kit, [name], corner, temp, folder / name, values, laws))
     for name in headroom.CONFIGURATIONS:
         circuit = circuit_for(name, laws, values)
-        (v_sim, i_sat), i_sim = simulate(kit, name, corner, temp, folder / name, values, laws)
+        (v_sim, i_sat), i_sim = limits[name]
         v_closed, i_closed = closed_forms(name, circuit, values)
         v_model = headroom.model_voltage_limit(circuit, i_sat)
         i_model = headroom.model_current_limit(circuit, values["vdd"], low, high)
@@ -209,11 +322,11 @@ def design_point(kit_name, corner, temp, root):
     if point is None:
         return []
     folder = Path(root) / kit.name / f"{corner}_{temp}" / "design"
+    fresh(folder)
     rows = []
+    law = devices.fit(kit, "nmos", *point["t1"], corner, temp, folder / "t1", values["vdd"],
+                      tuple(values["fit_window"])).law
     for current in point["currents"]:
-        fit = devices.fit(kit, "nmos", *point["t1"], corner, temp, folder / f"t1_{current:g}",
-                          values["vdd"], tuple(values["fit_window"]))
-        law = fit.law
         triode = law.vt + current / (law.beta * point["v_m"]) + law.n * point["v_m"] / 2
         simulated = copy_voltage(kit, point, corner, temp, folder / f"copy_{current:g}", current)
         rows.append((kit.name, f"{corner} {temp} C", current, point["v_m"], law.vt, triode, simulated))
@@ -261,6 +374,7 @@ def cascode_mirror(kit_name, corner, temp, root):
     current, offset = bench["currents"][0], bench["vcas"]["n"][0]
     sizes = kit.cell("mirror_n")
     folder = Path(root) / kit.name / f"{corner}_{temp}" / "mirror"
+    fresh(folder)
     window = tuple(values["fit_window"])
     lower = devices.fit(kit, "nmos", sizes["w"], sizes["l"], corner, temp, folder / "mirror_fit",
                         values["vdd"], window)
@@ -307,6 +421,7 @@ def grgc_cell(kit_name, corner, temp, root):
     current = bench["currents"][0]
     vdd = {"sky130": 1.62, "sg13g2": 1.08}[kit.name]
     folder = Path(root) / kit.name / f"{corner}_{temp}" / "grgc"
+    fresh(folder)
     low, high = bench["g1_sweep"]
     deck = "\n".join([
         f"* grgc: lowest x at {current:g} A ({kit.name})",
@@ -352,7 +467,9 @@ def run_task(task):
     kind, kit_name, corner, temp, root = task
     if kind == "compare":
         rows, fits = characterise(kit_name, corner, temp, root)
-        return kind, rows, list({id(fit): fit for fit in fits.values()}.values())
+        # t3 is t1 when both have one size; t2_obc and t2_fbc share one fit but keep a row each
+        listed = [fit for key, fit in fits.items() if not (key == "t3" and fit is fits["t1"])]
+        return kind, rows, listed
     if kind == "mirror":
         return kind, cascode_mirror(kit_name, corner, temp, root), []
     if kind == "grgc":
@@ -364,9 +481,13 @@ def run_all(kits, root, jobs):
     tasks = [(kind, kit, corner, temp, str(root)) for kit in kits for corner, temp in CORNERS
              for kind in ("compare", "design")]
     tasks += [(kind, kit, *CORNERS[0], str(root)) for kit in kits for kind in ("mirror", "grgc")]
+    # the long runs go first, so that the short ones fill in at the end; results keep the order of tasks
+    rank = {"compare": 0, "mirror": 1, "grgc": 1, "design": 2}
+    started = sorted(tasks, key=lambda task: (kits.index(task[1]), rank[task[0]]))
     rows, fits, design, mirrors = [], [], [], []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for kind, found, fitted in pool.map(run_task, tasks):
+        futures = {task: pool.submit(run_task, task) for task in started}
+        for kind, found, fitted in (futures[task].result() for task in tasks):
             if kind == "compare":
                 rows += found
                 fits += fitted

@@ -331,13 +331,195 @@ SG13G2 at 1.08 V:
 
 Every binding row is met at every corner on both kits.
 The noise row is not: the spot noise at ``n`` is 71 to 111 nV/rtHz on SG13G2 and 87 to 135 nV/rtHz on SKY130 against the plan's 45 nV/rtHz.
-Each pair device carries 0.5 uA in weak inversion, so the pair and its NMOS load give about 50 nV/rtHz, and the V_M generator adds its own, filtered only above about 1.5 MHz.
-A quieter stage needs more tail current than the 5 uA budget line of the gain stage allows, and the effect on the channel's noise row is for the noise bench to show.
+Each pair device carries 0.5 uA, and the noise is thermal at 1 MHz, so only more current in the pair and its load would lower it much (Attempts on the noise row).
 The miss is a row of ``signoff/pending``.
 
 The lowest ``x`` is compared at tt 27 C with the square-law GRGC at the cell's own V_M in ``doc/headroom.rst``.
 On SG13G2 the two agree within 1 %, and on SKY130 the square law is 40 % low, because T1 leaves saturation over a soft knee (pending row ``headroom:grgc_cell:sky130``).
 The leakage into ``g1`` in hold is characterised in ``doc/leakage.rst``, and the copy range of ``x`` that sizes the sample switch in ``centroidcells/kits/KIT_copy_range.toml``.
+
+Attempts on the noise row
+-------------------------
+
+Three attempts at the noise row were made within the 5 uA budget line of the gain stage.
+The runs were made by scratch scripts under ``build/attempts/grgc``, which are not committed, so no committed bench repeats them, and no size is signed off on them.
+None of them changes the bias pattern, so the tail, the second stage and the V_M generator keep their 1, 2 and 1 uA.
+The supply current of one cell with ``ibias`` included stays between 4.99 and 5.04 uA, as for the default.
+It was read from an operating point of one cell at the ``g1`` of 10 uA (``build/attempts/grgc/supply.sh``), at ff_hot for every attempt and at ss_hot and sf_hot for the default and attempt 3.
+Each attempt adds one change to the one before it:
+
+1. Larger pair devices: four units of 8/1 um a side in place of 4/2 um, four times the W/L in the same gate area.
+2. A quieter load: gain units of 0.5/4 um in place of 1/4 um, which halves the W/L of the NMOS load and of the common-source device, since the gain array has one unit.
+3. A quieter and filtered V_M: bias units of 1/8 um in place of 2/4 um, which lowers the current noise of the source that feeds V_M, and a second 30 x 30 um MIM plate from ``vm`` to ``vss`` beside the first.
+
+The ``grgc`` function takes no size for the pair, and ``vm_filter`` is one plate, already at the 30 um that Magic draws.
+The pair of attempt 1 is therefore the ``matched_pair`` cell built at 8/1 um and put in place of the default pair's subcircuit, and the second plate of attempt 3 is a line added to the candidate's netlist by hand, so neither is a size the cell can build today.
+
+Every attempt was run as signoff's own grgc deck at all eleven corners.
+The deck and model header of each corner were copied from ``build/signoff/KIT/spec/grgc/CORNER/``, with signoff's ``.spiceinit`` of the kit beside them (HSPICE compatibility on SKY130), and the extracted grgc and pair were replaced by the candidate's schematic, while signoff's extracted sample switch was kept.
+With its own files the copy reproduces signoff's ff_hot figures exactly.
+The default cell was run the same way as the reference, because its schematic is 3 to 4 % quieter than its layout (107.1 against 111.1 nV/rtHz on SG13G2 and 130.1 against 134.5 on SKY130, at ff_hot).
+
+.. list-table:: worst figure over the eleven corners, schematic, SKY130 / SG13G2
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - noise at n, 1 MHz (nV/rtHz)
+     - n change (uV)
+     - gain loop and copy loop margins (deg)
+     - stage gain
+     - lowest x (V)
+     - output resistance (Mohm)
+     - run
+   * - default
+     - pair 4 x 4/2, gain units 1/4, bias units 2/4, one V_M plate
+     - 130.1 (ff_hot) / 107.1 (ff_hot)
+     - 0.116 / 26.2
+     - 65.1, 89.8 / 62.9, 78.0
+     - 52350 / 1475
+     - 0.146 / 0.151
+     - 396400 / 641
+     - ``default``
+   * - 1
+     - pair 4 x 8/1
+     - 121.8 (ff_hot) / 103.1 (ff_hot)
+     - 0.147 / 36.8
+     - 66.4, 89.9 / 59.9, 75.2
+     - 42150 / 461
+     - 0.146 / 0.151
+     - 328900 / 348
+     - ``a1``
+   * - 2
+     - as 1, gain units 0.5/4
+     - 117.2 (ff_hot) / 102.7 (ff_hot)
+     - 0.274 / 118.8
+     - 64.9, 89.8 / 57.2, 72.8
+     - 22760 / 253
+     - 0.146 / 0.151
+     - 219500 / 68.8
+     - ``a2``
+   * - 3
+     - as 2, bias units 1/8, two V_M plates
+     - 110.5 (ff_hot) / 85.4 (sf_hot)
+     - 0.259 / 119.2
+     - 64.9, 89.8 / 57.4, 72.0
+     - 27700 / 256
+     - 0.146 / 0.150
+     - 227700 / 68.1
+     - ``a3``
+
+The runs are in ``build/attempts/grgc/runs/KIT/RUN/CORNER/``.
+The default grgc, which attempt 1 keeps, was built with ``--cell grgc`` alone, and the candidates with these commands, the pair with the first and the grgc of attempts 2 and 3 with the other two:
+
+.. code-block:: sh
+
+   .venv/bin/python -m centroidcells build --kit KIT --cell matched_pair --param polarity=p \
+       --param w=8 --param l=1 --param units=4 --param well=tail --root build/attempts/grgc
+   .venv/bin/python -m centroidcells build --kit KIT --cell grgc --param "gain_unit=[0.5,4]" \
+       --root build/attempts/grgc
+   .venv/bin/python -m centroidcells build --kit KIT --cell grgc --param "gain_unit=[0.5,4]" \
+       --param "bias_unit=[1,8]" --root build/attempts/grgc
+
+Each corner was run with ``build/attempts/grgc/run_corner.sh KIT RUN CORNER GRGC PAIR``, which writes the corner's ``cells.spice`` from the two netlists and signoff's sample switch and runs ngspice 45 once on one thread.
+Every attempt keeps every other grgc row within its limit at every corner.
+On SG13G2, attempts 2 and 3 cost most of the margin of the stretch rows for the stage gain (253 against 240) and the output resistance (68 against 50 Mohm), and they move ``n`` by 119 uV against the 300 uV bound.
+
+The noise at ``n`` was split by device with a ``.noise`` run of the same deck and corner at the ``g1`` of 10 uA, which writes each device's contribution (``build/attempts/grgc/diag.sh``).
+At ff_hot the default's noise at 1 MHz comes mostly from thermal noise, with flicker under 10 % of every large part.
+
+.. list-table:: noise at n at 1 MHz by part, ff_hot, schematic (nV/rtHz, share of the power)
+   :header-rows: 1
+
+   * - part
+     - SKY130 default
+     - SKY130 attempt 3
+     - SG13G2 default
+     - SG13G2 attempt 3
+   * - NMOS load (A and B units)
+     - 105.4, 66 %
+     - 90.5, 67 %
+     - 44.0, 17 %
+     - 35.8, 18 %
+   * - pair
+     - 55.2, 18 %
+     - 50.8, 21 %
+     - 68.6, 41 %
+     - 66.5, 63 %
+   * - V_M generator, the bias source that feeds it and the ``ibias`` diode
+     - 44.5, 12 %
+     - 27.6, 6 %
+     - 67.6, 40 %
+     - 32.1, 15 %
+   * - total
+     - 130.1
+     - 110.5
+     - 107.1
+     - 83.5
+
+In attempt 3 the pair alone still gives 66.5 nV/rtHz on SG13G2, and the load alone 90.5 nV/rtHz on SKY130, each above the row's 45 nV/rtHz.
+Both are thermal noise at 0.5 uA a device, which larger devices do not lower, so the row needs more current in the first stage than the budget line gives.
+
+Variants beside the three attempts were run at ff_hot only, in ``build/attempts/grgc/runs/KIT/``:
+
+* pairs of 4 x 8/2 and 4 x 16/2 um gave 130.0 and 133.5 nV/rtHz on SKY130 and 107.0 and 109.9 on SG13G2, since the wider pair raises the loop's crossover (1.73 and 1.80 MHz against 1.67 MHz on SKY130) and n follows more of the stage's noise;
+* longer gain units of 1/8 and 1/16 um with the pair of attempt 1 gave 125.7 and 160.9 nV/rtHz on SKY130 at gain loop margins of 53.6 and 29.5 degrees, and on SG13G2 the 1/16 um unit moved ``n`` by 0.85 mV;
+* gain units of 0.42/8 um with the other changes of attempt 3 gave 107.9 nV/rtHz on SKY130 at 51.0 degrees, but moved ``n`` by 1.61 mV on SG13G2;
+* the two changes of attempt 3 alone on attempt 2 gave 116.1 and 95.2 nV/rtHz (bias units of 1/8 um) and 111.2 and 86.3 nV/rtHz (second plate), SKY130 and SG13G2.
+
+The worth of the attempts to the channel comes from the breakdown by device (doc/channel.rst, Breakdown by device).
+``python -m centroidcells.noise --breakdown`` builds its channel from the kit's defaults and cannot take another grgc, so it was run through ``build/attempts/grgc/breakdown_with.py KIT FOLDER GRGC PAIR``.
+That wrapper replaces the grgc and pair subcircuits in the netlist the breakdown writes and then runs the breakdown unchanged (schematic, tt 27 C, minimum supply).
+With the default cell it gives the figures of doc/channel.rst.
+
+.. list-table:: noise referred to pd at tt and 10 uA, uV rms (hold at out / copy at g1), and the channel's gain
+   :header-rows: 1
+
+   * - attempt
+     - SKY130 gain stage
+     - SKY130 total
+     - SKY130 gain (uS)
+     - SG13G2 gain stage
+     - SG13G2 total
+     - SG13G2 gain (uS)
+   * - default
+     - 10.9 / 25.3
+     - 45.0 / 127.2
+     - 105.1
+     - 31.6 / 60.1
+     - 60.1 / 101.4
+     - 124.6
+   * - 1
+     - 10.6 / 23.4
+     - 44.9 / 126.7
+     - 105.1
+     - 30.6 / 60.1
+     - 59.6 / 101.4
+     - 124.6
+   * - 2
+     - 10.6 / 26.3
+     - 44.9 / 127.2
+     - 105.1
+     - 31.0 / 65.6
+     - 59.8 / 104.8
+     - 124.6
+   * - 3
+     - 10.2 / 24.6
+     - 43.8 / 124.1
+     - 108.0
+     - 26.9 / 60.0
+     - 55.9 / 98.8
+     - 131.8
+
+The gain stage's share of the sampled noise on ``g1`` does not follow the spot figure at ``n``.
+In the copy-phase spectra of these runs at 10 uA (read by ``build/attempts/grgc/band.py``), half of the gain stage's power on ``g1`` lies above 3 MHz on SG13G2 and above 15 MHz on SKY130, since the copy loop passes noise to about 20 MHz.
+The changes that lower the density at 1 MHz widen the stage and raise it above, so on SG13G2 attempt 3 gives 22.7 nV/rtHz on ``g1`` at 1 MHz against 27.5 for the default, but 11.2 against 9.0 at 10 MHz.
+Scaling the gain stage's 60.1 uV by attempt 3's ratio at the worst corner (85.4 / 107.1) would give 47.9 uV and a copy total of 94.7 uV on SG13G2.
+The breakdown with the candidate gives 60.0 uV instead.
+The lower totals of attempt 3 come from the channel's gain, 5.8 % higher on SG13G2 and 2.8 % on SKY130 in that attempt alone, and its copy-phase output noise is 3 % higher than the default's on SG13G2.
+A gain stage quieter at 1 MHz within the budget line is therefore worth no measurable change to the channel's noise row (298 uV on SKY130 and 293 uV on SG13G2, the bound printed where it first falls under 300 uV).
+The row's transient was not rerun with any candidate.
+The default sizes are unchanged, and the noise row stays a row of ``signoff/pending``.
 
 Faults
 ------

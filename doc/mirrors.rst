@@ -241,3 +241,329 @@ The ratio error is the same in both forms because it is systematic: the input si
 The cascode divides it by the cascode's gain, and the misses are rows of ``signoff/pending``.
 
 The lowest output of the NMOS cascode mirror at 10 uA is compared with the fixed biased cascode of (D.19) in ``doc/headroom.rst``.
+
+Attempts on the open rows
+-------------------------
+
+The rows of ``signoff/pending`` that the default mirrors miss were given at most three attempts each with other sizes.
+The attempts are candidates only, and the default sizes and cells are unchanged.
+The remedies were taken in the usual order of longer units, a larger overdrive and more units.
+More units leave a systematic ratio error unchanged, so the third attempt of a ratio row takes length and overdrive further instead.
+The bench is the one of the Matching section (10 and 1 uA, the output at mid compliance, the same cascode offsets, 40 fixed-seed samples at tt), and only the cell changes.
+
+The candidates were built by ``python -m centroidcells build --kit KIT --cell mirror --param ... --root build/attempts``.
+The mirror bench template was then rendered with the eight default cells followed by the candidates, each under its key with a suffix ``_aN`` (``build/attempts/KIT/benches/mirror.sp``).
+The configuration ``build/attempts/mirror_KIT.toml`` includes the kit's limits file and lists these cells and their rows only.
+The rendering and the configuration were written by scratch scripts under ``build/attempts``, which are not committed, so no committed bench repeats these runs, and no size is signed off on them.
+Every figure in the tables comes from
+
+.. code-block:: sh
+
+   signoff sim build/attempts/mirror_KIT.toml mirror -j 2 --out build/attempts/sim/KIT
+
+on the extracted cells, where the ratio error is the worst of the eleven corners and sigma over mean comes from the 40 samples at tt.
+The default cells come first in the deck and draw the same numbers as in the signoff run, so they repeat its figures to the last printed digit, samples included.
+Before that run, most candidates were run on their schematic netlists in a copy of the signoff deck of each corner (``build/attempts/runs``), and those ratio errors agree with the extracted ones within 0.001 %.
+The schematic sigma over mean differs even for a default cell (0.79 % against 1.08 % for ``mirror_simple_cc_n`` on SG13G2), because the models draw mismatch in the order of the devices in the netlist.
+The misses of 1.08 % against 1.06 % therefore lie well within the uncertainty of 40 samples.
+
+In the tables, sizes give W/L of one mirror unit in um and the number of units a side.
+Sigma over mean is given for every candidate, since each cell has both rows.
+The run column gives the candidate's key in the sky130 and sg13g2 runs, and a dash marks a kit on which the attempt was not run.
+
+.. list-table:: mirror_simple_ic_n, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 3.87 (sf_cold)
+     - 26.5 (ff_hot)
+     - 0.92 / 1.22
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 2.17 (sf_cold)
+     - 16.9 (ff_cold)
+     - 0.455 / 0.633
+     - a9 / a9
+   * - 2, larger overdrive
+     - 0.5/8, 4
+     - 0.759 (sf_cold)
+     - 8.81 (ff_cold)
+     - 0.486 / 0.794
+     - a11 / a11
+   * - 3, both further
+     - 0.3/16, 4
+     - under the 0.42 um minimum width
+     - 5.65 (ss_hot)
+     - \- / 0.937
+     - \- / a13
+
+.. list-table:: mirror_simple_cc_n, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 3.87 (sf_cold)
+     - 26.5 (ff_hot)
+     - 0.84 / 1.08
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 2.17 (sf_cold)
+     - 16.9 (ff_cold)
+     - 0.405 / 0.541
+     - a10 / a10
+   * - 2, larger overdrive
+     - 0.5/8, 4
+     - 0.759 (sf_cold)
+     - 8.81 (ff_cold)
+     - 0.451 / 0.881
+     - a12 / a12
+   * - 3, both further
+     - 0.3/16, 4
+     - under the 0.42 um minimum width
+     - 5.65 (ss_hot)
+     - \- / 1.11
+     - \- / a14
+
+.. list-table:: mirror_simple_ic_p, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 6/3, 4
+     - 0.22 (fs_hot)
+     - 1.92 (ff_cold)
+     - 0.80 / 0.30
+     - signoff run
+   * - 1, longer units
+     - 6/6, 4
+     - \-
+     - 1.21 (ff_cold)
+     - \- / 0.202
+     - \- / a15
+   * - 2, larger overdrive
+     - 3/6, 4
+     - \-
+     - 1.05 (ff_cold)
+     - \- / 0.226
+     - \- / a17
+   * - 3, longer still
+     - 3/12, 4
+     - 0.088 (sf_cold)
+     - 0.493 (ff_cold)
+     - 0.281 / 0.139
+     - a13 / a19
+
+.. list-table:: mirror_simple_cc_p, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 6/3, 4
+     - 0.22 (fs_hot)
+     - 1.92 (ff_cold)
+     - 0.90 / 0.36
+     - signoff run
+   * - 1, longer units
+     - 6/6, 4
+     - \-
+     - 1.21 (ff_cold)
+     - \- / 0.167
+     - \- / a16
+   * - 2, larger overdrive
+     - 3/6, 4
+     - \-
+     - 1.05 (ff_cold)
+     - \- / 0.270
+     - \- / a18
+   * - 3, longer still
+     - 3/12, 4
+     - 0.088 (sf_cold)
+     - 0.493 (ff_cold)
+     - 0.255 / 0.118
+     - a14 / a20
+
+The cascode candidates keep the default cascode units of 1.5/1 um.
+
+.. list-table:: mirror_cascode_ic_n, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 0.055 (sf_hot)
+     - 3.11 (ff_hot)
+     - 0.85 / 0.99
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 0.031 (sf_cold)
+     - 1.80 (ff_hot)
+     - 0.451 / 0.674
+     - a15 / a21
+   * - 2, larger overdrive
+     - 0.5/8, 4
+     - 0.018 (sf_hot)
+     - 0.870 (ff_hot)
+     - 0.491 / 0.667
+     - a17 / a23
+
+.. list-table:: mirror_cascode_cc_n, ratio error
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - ratio error, sky130 (%)
+     - ratio error, sg13g2 (%)
+     - sigma over mean, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 0.055 (sf_hot)
+     - 3.11 (ff_hot)
+     - 0.92 / 0.98
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 0.031 (sf_cold)
+     - 1.80 (ff_hot)
+     - 0.456 / 0.603
+     - a16 / a22
+   * - 2, larger overdrive
+     - 0.5/8, 4
+     - 0.018 (sf_hot)
+     - 0.870 (ff_hot)
+     - 0.599 / 0.757
+     - a18 / a24
+
+.. list-table:: mirror_simple_ic_n, mismatch
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - sigma over mean, sky130 (%)
+     - sigma over mean, sg13g2 (%)
+     - ratio error, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 0.92
+     - 1.22
+     - 3.87 / 26.5
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 0.455
+     - 0.633
+     - 2.17 / 16.9
+     - a9 / a9
+
+.. list-table:: mirror_simple_cc_n, mismatch
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - sigma over mean, sky130 (%)
+     - sigma over mean, sg13g2 (%)
+     - ratio error, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 1.5/4, 4
+     - 0.84
+     - 1.08
+     - 3.87 / 26.5
+     - signoff run
+   * - 1, longer units
+     - 1.5/8, 4
+     - 0.405
+     - 0.541
+     - 2.17 / 16.9
+     - a10 / a10
+
+.. list-table:: mirror_cascode_ic_p, mismatch
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - sigma over mean, sky130 (%)
+     - sigma over mean, sg13g2 (%)
+     - ratio error, sky130 / sg13g2 (%)
+     - run
+   * - default
+     - 6/3, cascode 6/1, 4
+     - 1.08
+     - 0.39
+     - 0.004 / 0.11
+     - signoff run
+   * - 1, longer units
+     - 6/6, cascode 6/1, 4
+     - 0.504
+     - 0.201
+     - 0.0035 / 0.053
+     - a19 / a25
+
+Every row but one is met by a candidate, and the mismatch rows by the first attempt.
+On SKY130 the 0.5/8 um simple NMOS cell meets both rows of its form.
+The simple NMOS mirror on SG13G2 stays open at 5.65 %.
+With 0.3/16 um units its 10 uA ratio falls to 0.943 at ss_hot, so the diode side then sits above the 0.75 V of the output, and a longer or narrower unit would raise it further.
+The cascode NMOS mirror of the same kit meets the row with 0.5/8 um units.
+
+Every remedy raises the overdrive, which costs headroom.
+The table gives 2 I/gm of one diode-connected side at 10 uA, from the DC sweep of ``tests/test_mirror.py`` (tt, 27 C) on the common-centroid schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit W/L (um)
+     - overdrive at 10 uA, sky130 / sg13g2 (V)
+   * - NMOS default
+     - 1.5/4
+     - 0.25 / 0.21
+   * - NMOS candidate
+     - 1.5/8
+     - 0.37 / 0.29
+   * - NMOS candidate
+     - 0.5/8
+     - 0.73 / 0.49
+   * - NMOS candidate
+     - 0.3/16
+     - \- / 1.00
+   * - PMOS default
+     - 6/3
+     - 0.21 / 0.19
+   * - PMOS candidate
+     - 3/12
+     - 0.58 / 0.52
+
+The 3/12 um PMOS cell meets the ratio rows with 144 um2 a side, but at nearly three times the overdrive near 0.2 V for which Mrep and Mg are sized.
+Whether any candidate replaces a default is decided in a separate step, together with the channel, the LEF views, the symbols and the datasheets that depend on the default cells.

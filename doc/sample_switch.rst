@@ -102,3 +102,7 @@ On the schematic (``signoff sim signoff/KIT.toml switch --corner tt --schematic`
 In the extracted netlists of the same signoff runs, the largest coupling to ``g1`` is from ``cpb`` (0.13 fF on SKY130 and 0.11 fF on SG13G2 against 0.030 fF and 0.008 fF from ``cp``), and ``cpb`` rises by the full supply.
 Most of it comes from the gate pad and riser of the dummy on ``g1``, which sit beside its two ``g1`` contacts. Moving the ``cpb`` bar 1 um further down, in a trial extraction of the 1 um SKY130 switch that was not kept, lowered it only from 0.119 fF to 0.087 fF.
 The copier's charge injection budget (10 nA on SKY130, 15 nA on SG13G2 over 1 to 10 uA stored) must therefore be checked with the extracted switch.
+
+In the last complete signoff run of each kit (build/signoff/KIT/spec/switch), the step with ``x`` at the low end of the copy range is the larger one at all eleven corners of both kits (78.8 against 74.7 uV on SKY130 and 56.5 against 55.2 uV on SG13G2 at tt), so the bench always takes its ``low > high`` branch.
+The NMOS switch has its largest gate drive and channel charge at the lowest ``x``, and that part of the pedestal adds to the coupling from ``cpb``, which does not depend on ``x``.
+The default branch (``let pedestal = high``) is run only by the stand-in decks of ``tests/test_switch_bench.py``, whose rising case puts the larger step at the high end.

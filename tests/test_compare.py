@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from centroidcells import compare
+from centroidcells import compare, devices
 from centroidcells.cli import main
+from centroidcells.kits import load_kit
 
 
 def row(equation, simulation, configuration="st", kit="sky130"):
@@ -79,3 +80,71 @@ def test_report_names_its_run():
     text = compare.report([row(0.3, 0.33)], [], [], "the run on commit abc1234")
     assert "the run on commit abc1234" in text
     assert "make headroom" in text
+
+
+def test_grgc_cell_at_tt_is_finite(tmp_path):
+    # the only run that needs the kit's capacitor_lines, since the cell holds MIM plates
+    [row] = compare.grgc_cell("sg13g2", "tt", 27, tmp_path)
+    assert all(math.isfinite(value) for value in (row.closed_form, row.equation, row.simulation))
+
+
+@pytest.mark.parametrize("listed, code", [("", 1), ("headroom:st:sky130  misses\n", 0),
+                                          ("headroom:st:sky130  misses\nheadroom:obc:sky130  stale\n", 1)])
+def test_stage_fails_on_a_miss_without_a_row_and_on_a_row_without_a_miss(tmp_path, monkeypatch, listed, code):
+    rows = [row(0.5, 1.0, "st"), row(1.0, 1.0, "obc")]
+    monkeypatch.setattr(compare, "run_all", lambda kits, root, jobs: (rows, [], [], []))
+    monkeypatch.setattr(compare, "describe_run", lambda: "the run on commit abc1234")
+    pending = tmp_path / "pending"
+    pending.write_text(listed)
+    assert compare.main(["sky130"], tmp_path, tmp_path / "headroom.rst", pending, 1) == code
+
+
+def test_merged_cascode_deck_names_each_circuit_and_its_files():
+    kit = load_kit("sky130")
+    values = compare.settings(kit)
+    decks = [(name, compare.cascode_deck(kit, name, "tt", 27, values, {"t1": None})) for name in ("st", "fbc")]
+    text = compare.merged(kit, decks)
+    assert text.count(".lib ") == 1
+    assert ".subckt st_block" in text and "xfbc fbc_block" in text
+    assert "dc v.xfbc.vout 1.8 0 -0.005" in text
+    assert "wrdata st_current.txt -i(v.xst.vout)" in text
+
+
+def test_merged_decks_of_two_corners_fail():
+    kit = load_kit("sky130")
+    values = compare.settings(kit)
+    decks = [("st", compare.cascode_deck(kit, "st", "tt", 27, values, {"t1": None})),
+             ("fbc", compare.cascode_deck(kit, "fbc", "ss", -40, values, {"t1": None}))]
+    with pytest.raises(compare.SimulationError):
+        compare.merged(kit, decks)
+
+
+def test_fits_of_one_run_match_a_run_each(tmp_path):
+    kit = load_kit("sg13g2")
+    window = (2e-6, 40e-6)
+    found = compare.fit_sources(kit, (2.0, 2.0), "tt", 27, tmp_path / "one", 1.2, window,
+                                {"t1": 0.0, "t2": 0.34})
+    for name, vsb in (("t1", 0.0), ("t2", 0.34)):
+        alone = devices.fit(kit, "nmos", 2.0, 2.0, "tt", 27, tmp_path / name, 1.2, window, vsb)
+        assert found[name] == alone
+
+
+def test_fits_of_a_broken_run_fail(tmp_path):
+    kit = load_kit("sg13g2")
+    with pytest.raises(devices.FitError):
+        compare.fit_sources(kit, (2.0, 2.0), "tt", 27, tmp_path, 1.2, (2e-6, 40e-6), {"t1": 0.0, "t2": "none"})
+
+
+def test_no_sweep_file_of_an_earlier_run_is_kept(tmp_path):
+    old = tmp_path / "sky130" / "tt_27" / "grgc" / "sweep" / "voltage.txt"
+    old.parent.mkdir(parents=True)
+    old.write_text("v-sweep -i(vx)\n")
+    compare.fresh(tmp_path / "sky130" / "tt_27" / "grgc", tmp_path / "missing")
+    assert not old.exists()
+
+
+def test_unknown_configuration_in_shared_run_fails(tmp_path, monkeypatch):
+    original = compare.settings
+    monkeypatch.setattr(compare, "settings", lambda kit: dict(original(kit), shared_run=["st", "cascode"]))
+    with pytest.raises(devices.FitError, match="cascode"):
+        compare.characterise("sg13g2", "tt", 27, tmp_path)
