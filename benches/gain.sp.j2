@@ -1,14 +1,14 @@
-* gain: output current over the drop of pd for a {{ drop_mv }} mV integration at {{ full_scale }} A stored, through the 1 MHz filter ({{ kit.name }})
+* gain: output current over the drop of pd for a {{ drop_mv }} mV integration at {{ stored }} A stored, through the 1 MHz filter ({{ kit.name }})
 * the output before the integration is taken off, so the copier's own error does not count
 {% import "channel_macros.j2" as macros %}
 {{ macros.clocks(clocks) }}
-{{ macros.channel("dut", full_scale, ibias, photodiode) }}
+{{ macros.channel("dut", stored, ibias, photodiode) }}
 {{ macros.read_filter("dut", filter_r, filter_c) }}
 iphdut pddut 0 pwl(0 0 {{ start }} 0 {{ start_edge }} {{ photocurrent }} {{ stop }} {{ photocurrent }} {{ stop_edge }} 0)
 
 .control
 set noaskquit
-tran {{ step }} {{ read }} 0 {{ max_step }}
+tran {{ step }} {{ end | default(read) }} 0 {{ max_step }}
 meas tran before find i(vmiddut) at={{ before }}
 meas tran after find i(vmiddut) at={{ read }}
 meas tran pd_before find v(pddut) at={{ before }}

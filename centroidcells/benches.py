@@ -10,6 +10,9 @@ from .netlist import environment
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 LIMITS = Path(__file__).resolve().parent.parent / "signoff"
 CHANNEL = ("memory", "compliance", "supply", "gain", "settle")
+# the gain at the low end of the stored range, from the gain bench's template with its own level and timing
+LOW_GAIN = "gain_low"
+TEMPLATES = {LOW_GAIN: "gain"}
 
 
 def locked_limit(kit, row, bound="max"):
@@ -83,7 +86,7 @@ def context(kit, bench):
         return {**common, "low": f"{low:g}", "high": f"{high:g}", "nudge_na": f"{nudge * 1e9:g}",
                 "copies": [{"name": "step", "current": f"{high:g}"},
                            {"name": "nudge", "current": f"{high + nudge:g}"}]}
-    if bench in CHANNEL:
+    if bench in CHANNEL or bench == LOW_GAIN:
         return channel_context(kit, bench)
     raise KeyError(f"no bench context for {bench}")
 
@@ -139,8 +142,9 @@ def channel_context(kit, bench):
         return {**common, **signal, "limit": f"{locked_limit(kit, 'compliance'):g}"}
     if bench == "supply":
         return {**common, **signal}
-    if bench == "gain":
-        gain = values["gain"]
+    if bench in ("gain", LOW_GAIN):
+        gain = values[bench]
+        common.setdefault("stored", common["full_scale"])
         common["start_edge"] = f"{gain['start'] + phases['edge']:g}"
         common["stop_edge"] = f"{gain['stop'] + phases['edge']:g}"
         current = values["photodiode"] * gain["drop"] / (gain["stop"] - gain["start"])
@@ -181,7 +185,8 @@ def mirror_entry(values, cell):
 
 
 def render(kit, bench):
-    return environment(BENCHES).get_template(f"{bench}.sp.j2").render(**context(kit, bench))
+    template = TEMPLATES.get(bench, bench)
+    return environment(BENCHES).get_template(f"{template}.sp.j2").render(**context(kit, bench))
 
 
 def write(kit, bench, path):

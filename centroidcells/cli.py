@@ -10,7 +10,7 @@ from .lef import write_lef
 from .sim import SimulationError
 
 BENCHES = ("switch", "tgate", "mirror", "grgc", "copier_memory", "copier_compliance", "copier_settle", "memory",
-           "compliance", "supply", "gain", "settle")
+           "compliance", "supply", "gain", "gain_low", "settle")
 
 
 def build_cells(cells, root):

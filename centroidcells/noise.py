@@ -470,7 +470,7 @@ def spectra(kit, current, folder, header, netlist):
 def gain(kit, current, folder, header, netlist):
     """Gain of the channel in uS at a stored current, by the gain bench's own deck (its definition, R3)."""
     context = channel_context(kit, "gain")
-    context["full_scale"] = f"{current:g}"
+    context["stored"] = f"{current:g}"
     text = environment(BENCHES).get_template("gain.sp.j2").render(**context)
     try:
         output = run_deck(kit, with_models(text, header, netlist), folder, "gain")

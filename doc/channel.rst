@@ -1153,6 +1153,9 @@ Every bench renders from a template under ``benches/`` for both kits, with the p
    * - gain
      - gain_us, drop_mv
      - 10 uA stored, 25 nA into ``pd`` for 10 us (a 50 mV integration), the change of output current over the drop of ``pd``, read 2 us after the integration through the read filter
+   * - gain_low
+     - gain_us, drop_mv
+     - the same integration at 1 uA stored, with the output before it read 1 us after the read gate closes (3.005 us), the photocurrent from 3.1 to 13.1 us and the read at 15 us; its sigma over mean of 40 samples at tt and ff_cold is the own row ``gain_mismatch_low`` (at most 1.5 %, the locked gain mismatch row at the low end of the stored range)
    * - settle
      - settle_ns, band_uv
      - a read at 1 uA, then the next with iset stepped to 10 uA as its reset begins; the time from that edge until ``g1`` stays within the band that 10 nA more of iset moves it by
@@ -1172,7 +1175,9 @@ Figures
 
 Every row is judged on the extracted channel, from ``signoff run signoff/KIT.toml`` on the layout with Cs over the grgc's arrays (``build/signoff/KIT/spec/values.csv``).
 The schematic figures beside them are from the CI run of the change that added the noise bench (a clean clone under ``.ci/run``), when the channel had no layout yet.
-Every binding row is met on both kits.
+Every locked binding row is met on both kits.
+The own row ``gain_mismatch_low`` is missed on both: ``signoff sim signoff/KIT.toml gain_low`` at all eleven corners on the extracted channel of this layout gives 1.61 % at tt and 1.85 to 1.86 % at the cold corners on SKY130, and 1.96 % and 2.14 to 2.16 % on SG13G2, against 1.5 % (pending rows ``KIT:spec:gain_mismatch_low``).
+At 1 uA Mrep and Mg run in weak inversion, where the threshold mismatch between them moves the current of Mg at the reset level, and gm with it, about three times as much as at 10 uA.
 
 .. list-table:: Worst corner of each row, extracted against schematic
    :header-rows: 1

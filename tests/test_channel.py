@@ -86,6 +86,26 @@ def test_gain_against_gm_of_mg_from_op(kit, tmp_path):
     assert found["gain_us"] == pytest.approx(gm, rel=0.2)
 
 
+def test_low_gain_against_a_dc_sweep_of_the_pair(kit, tmp_path):
+    from centroidcells import copyrange, pdleak
+
+    found = figures(run_deck(kit, schematic_deck(kit, "gain_low"), tmp_path / "gain"), ["gain_us", "drop_mv"])
+    point = pdleak.hold_point(kit.name, copyrange.corners(kit.name, ["tt"])[0], 1e-6, tmp_path / "pd")
+    pair = channel(kit).children[0]
+    drop = found["drop_mv"] * 1e-3
+    # Mrep on 1 uA, the gate of Mg moved down by the bench's own drop, its drain held where the channel holds it
+    lines = ["* Mg over the drop of pd at 1 uA stored", *model_lines(kit), pair.netlist(), f"vdd vdd 0 {VDD[kit.name]}",
+             "iset set 0 dc 1u", "vgate gate set dc 0", f"vdrain drain 0 dc {point.mg}",
+             f"Xpair set gate set drain vdd vdd {pair.name}", ".control", f"dc vgate {-drop} 0 {drop}",
+             "let secant = (i(vdrain)[0] - i(vdrain)[1]) / " + f"{drop} * 1e6", 'echo "secant = $&secant"',
+             "quit", ".endc", ".end"]
+    swept = figures(run_deck(kit, "\n".join(lines) + "\n", tmp_path / "pair"), ["secant"])
+    # the copier returns its stored current and the cascode and read gate pass the rest, so the two secants
+    # agree closely; both lie well above gm at the reset level, because Mg leaves weak inversion on the way
+    assert found["gain_us"] > 0
+    assert found["gain_us"] == pytest.approx(abs(swept["secant"]), rel=0.05)
+
+
 def test_supply_against_the_branch_currents(kit, tmp_path):
     found = figures(run_deck(kit, schematic_deck(kit, "supply"), tmp_path / "supply"), ["idd_ua", "out_ua"])
     parts = {part.family: part for part in channel(kit).tree()}

@@ -105,11 +105,24 @@ def test_supply_is_the_sum_of_the_branches(kit, tmp_path):
     assert found["idd_ua"] == pytest.approx(26, abs=0.05)
 
 
+@pytest.mark.parametrize("bench", ["gain", "gain_low"])
 @pytest.mark.parametrize("gm", [80e-6, -80e-6])
-def test_gain_keeps_its_sense(kit, tmp_path, gm):
-    found = run(kit, "gain", tmp_path, ["gain_us", "drop_mv"], gm=gm)
+def test_gain_keeps_its_sense(kit, tmp_path, bench, gm):
+    found = run(kit, bench, tmp_path, ["gain_us", "drop_mv"], gm=gm)
     assert found["drop_mv"] == pytest.approx(50, rel=0.01)
     assert found["gain_us"] == pytest.approx(gm * 1e6, rel=0.01)
+
+
+def test_low_gain_stores_1_ua_and_reads_once_the_filter_has_settled(kit):
+    deck = benches.render(kit, "gain_low")
+    assert "isetdut isetdut 0 dc 1e-06" in deck
+    values = kit.data["benches"]["channel"]
+    timing, hold_start = values["gain_low"], values["phases"]["hold_start"]
+    # a read at least 1 us after the read gate closes is settled to the filter's 159 ns time constant
+    assert timing["before"] - hold_start >= 1e-6 - 1e-12
+    assert timing["before"] < timing["start"] < timing["stop"] < timing["read"] < timing["end"]
+    # the 10 uA bench keeps its own level and its read 45 ns after the gate
+    assert "isetdut isetdut 0 dc 1e-05" in benches.render(kit, "gain")
 
 
 def test_settling_of_a_first_order_copy(kit, tmp_path):
@@ -119,7 +132,7 @@ def test_settling_of_a_first_order_copy(kit, tmp_path):
     assert found["settle_ns"] == pytest.approx(200 * math.log(0.9 / 0.001), rel=0.02)
 
 
-@pytest.mark.parametrize("bench", ["memory", "compliance", "supply", "gain", "settle"])
+@pytest.mark.parametrize("bench", ["memory", "compliance", "supply", "gain", "gain_low", "settle"])
 def test_bench_without_its_cell_fails(kit, tmp_path, bench):
     body = benches.render(kit, bench).split("\n", 1)[1]
     with pytest.raises(SimulationError):

@@ -394,3 +394,17 @@ def test_an_unlabelled_device_or_a_missing_netlist_fails(case, cell):
 def test_every_extracted_label_is_in_one_source_group():
     for name in set(EXTRACTED.values()):
         assert (name in noise.TRANSCONDUCTOR) != (name in noise.COPIER), name
+
+
+@pytest.mark.parametrize("current", [1e-6, 10e-6])
+def test_gain_deck_stores_the_level_it_is_asked_for(kit, monkeypatch, tmp_path, current):
+    decks = []
+
+    def capture(kit, text, folder, name):
+        decks.append(text)
+        return "gain_us = 50\n"
+
+    monkeypatch.setattr(noise, "run_deck", capture)
+    assert noise.gain(kit, current, tmp_path, "header.spice", "netlist.spice") == 50
+    levels = [line for line in decks[0].splitlines() if line.startswith("isetdut ")]
+    assert levels == [f"isetdut isetdut 0 dc {current:g}"]
