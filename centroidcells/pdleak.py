@@ -47,14 +47,20 @@ SETTLE = 1e-6
 # sizing study: Mrep and Mg as four units a side of these W/L (um)
 UNITS = 4
 CANDIDATES = {
-    "sg13g2": ((6.0, 3.0), (4.0, 1.5), (2.0, 1.0), (3.0, 0.8), (2.0, 0.8), (1.6, 0.8), (2.0, 0.5)),
-    "sky130": ((6.0, 3.0), (4.0, 2.0), (3.0, 1.0), (2.0, 0.5)),
+    "sg13g2": ((6.0, 3.0), (4.0, 1.6), (4.0, 1.5), (2.0, 1.6), (3.0, 1.2), (2.5, 1.2), (2.5, 1.0), (2.0, 1.0),
+               (3.0, 0.8), (2.0, 0.8), (1.6, 0.8), (2.0, 0.5)),
+    "sky130": ((10.0, 5.0), (8.5, 4.25), (8.0, 4.0), (6.0, 5.0), (6.0, 4.5), (6.0, 3.0), (4.0, 2.0), (3.0, 1.0),
+               (2.0, 0.5)),
 }
 SIZING_CURRENT = 10e-6
+# the low end of the stored range, at the corners of the own gain_mismatch_low row
+LOW_CURRENT = 1e-6
+LOW_CORNERS = ("tt", "ff_cold")
 SAMPLES = 40
+# the model section with mismatch on, by process, and the lines after it
 MISMATCH = {
-    "sg13g2": ("tt_mismatch", []),
-    "sky130": ("tt", [".param MC_MM_SWITCH=1"]),
+    "sg13g2": ("{process}_mismatch", []),
+    "sky130": ("{process}", [".param MC_MM_SWITCH=1"]),
 }
 NOISE_BAND = (1e3, 1e6)
 TOP_WINDOW = 100e-9
@@ -101,6 +107,7 @@ class Candidate:
     mismatch: float
     noise: float
     headroom: tuple
+    mismatch_low: tuple
 
     @property
     def area(self):
@@ -308,14 +315,15 @@ def cross_check(points, root, jobs=3, names=CROSS_CHECK, kit_name="sg13g2"):
         return list(pool.map(one, picked))
 
 
-def sampled_gm(kit_name, pair_size, units, drain, seed, folder, current=SIZING_CURRENT):
-    """gm of Mg with the kit's mismatch on, at tt, with the current set through Mrep."""
+def sampled_gm(kit_name, pair_size, units, drain, seed, folder, current=SIZING_CURRENT, corner_name="tt"):
+    """gm of Mg with the kit's mismatch on, at one corner, with the current set through Mrep."""
     kit, cell = design(kit_name, pair_size, units)
     pair_cell = cell.children[0]
-    corner = corners(kit.name, ["tt"])[0]
+    corner = corners(kit.name, [corner_name])[0]
     section, extra = MISMATCH[kit.name]
     deck = devices.render(kit, "pairmc.sp.j2", corner=corner, current=current, seed=seed, step=STEP, drain=drain,
-                          models=model_lines(kit, section) + extra, cells=pair_cell.netlist(), pair=pair_cell.name)
+                          models=model_lines(kit, section.format(process=corner.process)) + extra,
+                          cells=pair_cell.netlist(), pair=pair_cell.name)
     try:
         found = readings(run_deck(kit, deck, folder, "pairmc"), ["points", "drain", "gm"])
     except SimulationError as error:
@@ -385,11 +393,19 @@ def candidate(kit_name, pair_size, root, jobs=3, units=UNITS, samples=SAMPLES):
                         pool.map(lambda corner: headroom_at(kit_name, pair_size, units, corner,
                                                             root / "top" / corner.name), chosen)))
     noise = input_noise(kit_name, pair_size, units, high, root / "noise")
+    low = {}
+    for name in LOW_CORNERS:
+        drain = next(point.mg for point in points if point.corner == name and point.current == LOW_CURRENT)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            low[name] = gain_mismatch(pool.map(
+                lambda seed: sampled_gm(kit_name, pair_size, units, drain, seed,
+                                        root / "mismatch_low" / name / f"seed{seed}", LOW_CURRENT, name),
+                range(1, samples + 1)))
     gates = {point.corner: abs(point.mg_gate) for point in points if point.current == SIZING_CURRENT}
     spread = spreads(points)
     return Candidate(tuple(pair_size), units, high.overdrive, typical[min(typical)].gm, high.gm,
                      abs(high.mg_gate), largest(gates), spread["tt"], largest(spread), gain_mismatch(gms), noise,
-                     largest(tops))
+                     largest(tops), tuple(low.items()))
 
 
 def terms_table(points, current):
@@ -411,12 +427,14 @@ def check_table(checks):
 def candidate_table(found):
     header = ["W/L (um)", "gate area (um2)", "overdrive (V)", "gm at 1 uA (uS)", "gm at 10 uA (uS)",
               "Mg gate at tt (pA)", "Mg gate, worst (pA)", "spread at tt (nA)", "spread, worst (nA)",
-              "gain mismatch (%)", "noise (uV rms)", "top headroom (V)"]
+              "gain mismatch (%)", *(f"at 1 uA, {name} (%)" for name in LOW_CORNERS), "noise (uV rms)",
+              "top headroom (V)"]
     body = [[f"{item.units} x {item.size[0]:g}/{item.size[1]:g}", f"{item.area:g}", f"{item.overdrive:.3f}",
              f"{item.gm_low * 1e6:.1f}", f"{item.gm_high * 1e6:.1f}", f"{item.gate * 1e12:.2f}",
              f"{item.gate_worst[1] * 1e12:.2f} ({item.gate_worst[0]})", f"{item.spread * 1e9:.2f}",
              f"{item.spread_worst[1] * 1e9:.2f} ({item.spread_worst[0]})", f"{item.mismatch * 100:.2f}",
-             f"{item.noise * 1e6:.1f}", f"{item.headroom[1]:.3f} ({item.headroom[0]})"] for item in found]
+             *(f"{dict(item.mismatch_low)[name] * 100:.2f}" for name in LOW_CORNERS), f"{item.noise * 1e6:.1f}",
+             f"{item.headroom[1]:.3f} ({item.headroom[0]})"] for item in found]
     return "\n".join(table(header, body)) + "\n"
 
 

@@ -114,7 +114,7 @@ Check
 It writes the netlists of the channel's tree into a temporary build, since ``make test`` runs pytest before any build, netlists the testbench in batch with a HOME of its own and runs the deck in ngspice.
 The test fails when xschem is not on the path, and when the channel's symbol is missing, empty or garbled.
 
-The figures are compared with a second simulation, the gain bench (``build/KIT/benches/gain.sp``) at tt, run in ngspice 45 for this page on the schematic netlists of the build of commit 99ee9b0, with the models and supply that ``crossings.header`` gives the tt corner.
+The figures are compared with a second simulation, the gain bench (``build/KIT/benches/gain.sp``) at tt, run in ngspice 45 for this page on the schematic netlists of the build of this change, with the models and supply that ``crossings.header`` gives the tt corner.
 The reference is its ``gain_us``, its ``drop_mv`` and its ``after`` measure (the output current at 14 us through the read filter).
 The test holds the gain within 2 % and the read current and the drop within 1 %.
 
@@ -127,22 +127,22 @@ The test holds the gain within 2 % and the read current and the drop within 1 %.
      - SG13G2, testbench
      - SG13G2, gain bench
    * - gain_us
-     - 104.62
-     - 105.07
-     - 125.56
-     - 124.58
+     - 104.66
+     - 105.14
+     - 126.76
+     - 125.79
    * - read_ua
-     - 4.8452
-     - 4.8409
-     - 6.0879
-     - 6.0759
+     - 4.5207
+     - 4.5167
+     - 6.0619
+     - 6.0512
    * - drop_mv
-     - 46.330
-     - 46.329
-     - 49.292
-     - 49.290
+     - 43.217
+     - 43.214
+     - 48.619
+     - 48.617
 
-The read currents differ by 0.05 % and 0.2 %, because the gain bench holds ``out`` through the 10 kohm of its read filter, 48 mV (SKY130) and 61 mV (SG13G2) below vdd/2.
-The gains differ by -0.4 % and +0.8 %, because the gain bench subtracts the current at 2.05 us after its 1 MHz filter, 45 ns after ``rd`` closes (-0.027 and -0.064 uA), where the testbench takes it unfiltered (-0.002 and -0.101 uA).
+The read currents differ by 0.09 % and 0.2 %, because the gain bench holds ``out`` through the 10 kohm of its read filter, 45 mV (SKY130) and 61 mV (SG13G2) below vdd/2.
+The gains differ by -0.5 % and +0.8 %, because the gain bench subtracts the current at 2.05 us after its 1 MHz filter, 45 ns after ``rd`` closes (-0.027 and -0.064 uA), where the testbench takes it unfiltered (-0.002 and -0.101 uA).
 Both drops are under the 50 mV of 25 nA for 10 us on 5 pF, by the share of the other capacitance on ``pd``.
 The test takes about 11 s for both kits, 5 s of it the SKY130 transient.

@@ -231,3 +231,20 @@ def test_mismatch_follows_the_seed(tmp_path, kit_name):
                                              tmp_path / f"{index}") for index, seed in enumerate((1, 1, 2)))
     assert first == again
     assert first != other
+
+
+@pytest.mark.parametrize("kit_name, corner, section", [("sg13g2", "ff_cold", "mos_ff_mismatch"),
+                                                       ("sky130", "ff_cold", " ff"), ("sg13g2", "tt", "mos_tt_mismatch")])
+def test_mismatch_sample_takes_its_corner(monkeypatch, tmp_path, kit_name, corner, section):
+    decks = []
+
+    def run(kit, deck, folder, name="deck"):
+        decks.append(deck)
+        return "points = 3\ndrain = 1e-6\ngm = 2e-5\n"
+
+    monkeypatch.setattr(pdleak, "run_deck", run)
+    assert pdleak.sampled_gm(kit_name, (2.0, 0.8), 4, 0.8, 3, tmp_path, 1e-6, corner) == 2e-5
+    model = next(line for line in decks[0].splitlines() if line.startswith(".lib"))
+    assert model.endswith(section)
+    assert ".temp -40" in decks[0] if corner.endswith("cold") else ".temp 27" in decks[0]
+    assert "iset set 0 dc 1e-06" in decks[0]

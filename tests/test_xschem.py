@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # netlists of build/KIT/netlist with the models that crossings.header gives tt: its gain_us and drop_mv, and its
 # 'after' measure, the output current 14 us into the read
 REFERENCE = {
-    "sky130": {"gain_us": 105.067, "read_ua": 4.840854, "drop_mv": 46.3290},
-    "sg13g2": {"gain_us": 124.576, "read_ua": 6.075905, "drop_mv": 49.2901},
+    "sky130": {"gain_us": 105.142, "read_ua": 4.516745, "drop_mv": 43.2144},
+    "sg13g2": {"gain_us": 125.789, "read_ua": 6.051224, "drop_mv": 48.6165},
 }
-# the bench holds out through the 10 kohm of its read filter, 48 to 61 mV below the testbench's vdd/2, and its
+# the bench holds out through the 10 kohm of its read filter, 45 to 61 mV below the testbench's vdd/2, and its
 # current at 2.05 us, which the gain subtracts, is the filter's unsettled one
 WITHIN = {"gain_us": 0.02, "read_ua": 0.01, "drop_mv": 0.01}
 
