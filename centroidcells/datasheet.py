@@ -56,7 +56,8 @@ DESCRIPTIONS = {
         "size grid."),
     "matched_pair": (
         "A common-centroid pair of MOS devices with dummies and a guard ring (doc/matched_pair.rst). The default "
-        "cell is the Mrep and Mg pair of the channel."),
+        "cell is the input pair of the grgc's gain stage, and the pmos pair with its well on the rail is the "
+        "channel's Mrep and Mg."),
     "grgc": (
         "The generalized regulated cascode that holds the copier's output: T1 on ``g1``, the cascode T2, the "
         "two-stage gain stage and the V_M generator (doc/grgc.rst)."),

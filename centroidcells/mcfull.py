@@ -1,7 +1,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -46,17 +45,20 @@ def read_row(path, row, statistic, samples):
     return value, line["unit"]
 
 
-def commit():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if found.returncode != 0:
-        raise SummaryError(f"git rev-parse failed: {found.stderr.strip()}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return found.stdout.strip() + ("+changes" if changed else "")
+def commit(root=ROOT, out=None):
+    """The commit, marked where tracked files differ from it; the summaries' own folder does not count, so that
+    the first kit's file does not mark the second kit's."""
+    from .datasheet import DatasheetError, git_state
+
+    try:
+        found, changed = git_state(root, out)
+    except DatasheetError as error:
+        raise SummaryError(str(error)) from None
+    return found + ("+changes" if changed else "")
 
 
-def summary(kit, build, samples=SAMPLES, revision=None):
-    revision = revision or commit()
+def summary(kit, build, samples=SAMPLES, revision=None, out=None):
+    revision = revision or commit(out=out)
     lines = []
     for row, (bench, statistic) in ROWS.items():
         values = Path(build) / "signoff" / f"{kit}.sim.{bench}" / "spec" / "values.csv"
@@ -85,7 +87,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet")
     arguments = parser.parse_args(argv)
     try:
-        lines = summary(arguments.kit, arguments.build, arguments.samples)
+        lines = summary(arguments.kit, arguments.build, arguments.samples, out=arguments.out)
     except SummaryError as error:
         print(f"mc-full: {error}", file=sys.stderr)
         return 1

@@ -22,8 +22,8 @@ The channel holds no ideal element.
      - SKY130
      - SG13G2
    * - Mrep, Mg (four units each, common centroid)
-     - 6/3 um
-     - 2/0.8 um
+     - 8.5/4.25 um
+     - 3/1.2 um
    * - Mgc
      - 8/0.5 um
      - 8/0.5 um
@@ -139,7 +139,7 @@ Within a part, a track of ``pd`` takes the level farthest from the part's clock 
 .. image:: pictures/sky130/channel.svg
 .. image:: pictures/sg13g2/channel.svg
 
-The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``area``, at most 20,000 um2), from the signoff runs of both configurations with Cs over the grgc's arrays.
+The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``area``, at most 20,000 um2), from the signoff runs of both configurations on commit f4b67e4.
 
 .. list-table:: Extent and parts of the channel
    :header-rows: 1
@@ -150,23 +150,24 @@ The cell's extent is signoff's lvs figure ``channel.area_um2`` (stretch row ``ar
      - all parts
      - wiring capacitance
    * - SKY130
-     - 166.4 x 109.4 um, 18,195 um2
-     - 119.0 x 55.0 um, 6,547 um2 (36 %)
-     - 8,061 um2 (44 %)
-     - 1,003 fF
+     - 173.9 x 114.4 um, 19,885 um2
+     - 119.0 x 55.0 um, 6,547 um2 (33 %)
+     - 8,441 um2 (42 %)
+     - 1,079 fF
    * - SG13G2
-     - 166.0 x 98.9 um, 16,415 um2
+     - 166.0 x 100.9 um, 16,747 um2
      - 124.1 x 53.4 um, 6,628 um2 (40 %)
-     - 7,711 um2 (47 %)
-     - 543 fF
+     - 7,799 um2 (47 %)
+     - 551 fF
 
 The storage capacitor Cs is drawn over the grgc's arrays (doc/copier.rst), with its bottom plates on vss between ``g1`` on the top plates and the wiring below.
 Under the grgc, where the copier drew it before, it took 28.9 um of the copier's height on SKY130, and the copier was 9,736 um2 on SKY130 and 10,474 um2 on SG13G2 (signoff runs of the layout at commit 8da52ec).
 Over the arrays it saves 3,190 um2 of the copier on SKY130 and 3,846 um2 on SG13G2.
-The channel keeps its extent, because the column is now the taller part: 32.1 x 100.3 um on SKY130 (24.6 x 88.7 um on SG13G2) beside a copier 55.0 um tall (53.4 um).
-Over the copier the column leaves 45.3 um (35.3 um) of height empty across the copier's width, 5,391 um2 on SKY130 and 4,381 um2 on SG13G2, which is what a column folded beside the copier could save at most.
-Stacked over the copier instead, the column would add its height across the copier's width, 11,935 um2 on SKY130 and 10,997 um2 on SG13G2, where beside the copier it makes the cell 47.4 um wider than the copier on SKY130 (41.9 um on SG13G2), 5,186 and 4,144 um2 over the cell's height.
-The eleven port tracks over the cell take 6.4 um of height on SKY130 (about 1,060 um2 across the cell).
+The column is the taller part: 39.6 x 105.3 um on SKY130 (24.6 x 90.7 um on SG13G2) beside a copier 55.0 um tall (53.4 um).
+Its widest block on SKY130 is the Mrep and Mg pair (39.6 x 29.3 um), and with the 6/3 um units of the layout before it was 32.1 um wide and 100.3 um tall, in a cell of 18,195 um2.
+Over the copier the column leaves 50.3 um (37.2 um) of height empty across the copier's width, 5,983 um2 on SKY130 and 4,617 um2 on SG13G2, which is what a column folded beside the copier could save at most.
+Stacked over the copier instead, the column would add its height across the copier's width, 12,531 um2 on SKY130 and 11,245 um2 on SG13G2, where beside the copier it makes the cell 54.9 um wider than the copier on SKY130 (41.9 um on SG13G2), 6,274 and 4,229 um2 over the cell's height.
+The eleven port tracks over the cell take 6.4 um of height on SKY130 (about 1,110 um2 across the cell).
 The rest of the extent is the buses and the space that the column leaves beside the copier.
 
 The wiring capacitance from each clock to ``g1`` and ``pd`` is printed by ``python -m centroidcells.coupling build/signoff/KIT/netlists/channel.spice`` on the netlist that signoff extracted in those runs.
@@ -192,7 +193,7 @@ It counts the wiring of Magic's extraction only, and not the overlap capacitance
      - 0
    * - rst
      - 0
-     - 1.388
+     - 1.513
      - 0
      - 1.009
    * - rstb
@@ -218,17 +219,23 @@ At 0.18 fF against the 2 pF of Cs a full clock swing moves ``g1`` by at most 0.1
 
 ``rst`` couples to ``pd`` inside the reset gate, whose ``a`` line runs beside its ``on`` line (0.84 fF in the gate on its own on SKY130).
 A first layout took the tracks of ``pd`` and ``rst`` out of the gate at adjacent levels, which gave 3.09 fF on SKY130 and 2.37 fF on SG13G2, so the generator now keeps them apart.
-The coupling that remains is not balanced by ``rstb``, so the release of the reset steps ``pd`` by about 0.4 mV on SKY130 (1.2 fF x 1.62 V over 5 pF, besides the overlap inside the gate), which the copy that follows stores and the double sampling removes.
+The coupling that remains is not balanced by ``rstb``, so the release of the reset steps ``pd`` by about 0.4 mV on SKY130 (1.3 fF x 1.62 V over the 5.8 pF of the node, besides the overlap inside the gate), which the copy that follows stores and the double sampling removes.
 
 Sizing of Mrep and Mg
 ---------------------
 
 Mrep and Mg are the two halves of a common-centroid pmos pair with its n-well on vdd, four units a side.
-Their size sets four figures of the channel against each other.
+Their size sets five figures of the channel against each other.
 A larger gate area lowers the mismatch of Mg against Mrep, which sets the gain mismatch, but on SG13G2 it raises the gate current of Mg on ``pd`` and with it the drift over the read.
 A larger overdrive lowers gm of Mg, and with it both the drift error and the effect of a threshold mismatch, at the cost of noise referred to ``pd`` and of headroom at the top of ``out``.
+On SKY130 the area also sets the width of the channel's column, and with it the channel's area.
 
-Each candidate below was characterised by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit KIT --sizing`` on commit 088413b, with the channel built at the candidate's size and every other size at the kit's default.
+The gain mismatch is largest at 1 uA stored.
+There Mrep and Mg run in weak or moderate inversion, where gm of Mg follows its current almost one for one, and a threshold mismatch between the two halves moves that current by gm over I times the mismatch (17 /V on SKY130 and 24 /V on SG13G2 at tt, more at the cold corners).
+At 10 uA the same mismatch moves gm by about a third as much.
+The locked gain mismatch row is judged at 10 uA, and the own row ``gain_mismatch_low`` holds the same 1.5 % at 1 uA (Benches).
+
+Each candidate below was characterised by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit KIT --sizing --jobs 1``, on commit 4746bb9 with the study's code of commit f4b67e4 for SG13G2 and on commit f4b67e4 for SKY130 (the kit's own pair size does not enter it), with the channel built at the candidate's size and every other size at the kit's default.
 
 .. list-table:: Columns of the candidate tables
    :header-rows: 1
@@ -246,17 +253,19 @@ Each candidate below was characterised by ``PDK_ROOT=/opt/pdk .venv/bin/python -
    * - spread
      - the spread of the drift error over 1 to 10 uA stored (error at 1 uA less error at 10 uA), at tt and the largest over the corners
    * - gain mismatch
-     - sigma over mean of gm of Mg at 10 uA stored and tt over 40 Monte Carlo samples of the pair with seeds 1 to 40, sigma being the sample standard deviation
+     - sigma over mean of gm of Mg over 40 Monte Carlo samples of the pair with seeds 1 to 40, sigma being the sample standard deviation, at 10 uA stored and tt, and at 1 uA stored at tt and ff_cold
    * - noise
      - the noise of Mg referred to its gate, integrated from 1 kHz to 1 MHz, at 10 uA stored and tt
    * - top headroom
      - vdd less the highest drain voltage of Mgc up to which Mg and Mgc carry 10 uA within 100 nA of their current with the drain at vdd/2, the largest over the corners
 
-The gain mismatch comes from ``characterisation/pairmc.sp.j2``: the pair alone, Mrep on an ideal 10 uA sink, the gate of Mg on that of Mrep through a source stepped by 1 mV either side, and the drain of Mg held at its voltage in the channel at tt.
+The gain mismatch comes from ``characterisation/pairmc.sp.j2``: the pair alone, Mrep on an ideal sink of the stored current, the gate of Mg on that of Mrep through a source stepped by 1 mV either side, and the drain of Mg held at its voltage in the channel at that corner.
 Both the threshold and the current-factor mismatch of each unit are on.
 Mismatch is turned on as ``signoff sim signoff/KIT.toml mirror --samples 2`` does it, read from the deck it leaves in ``build/signoff/KIT.sim.mirror/spec/mirror/tt_sample_1/run.sp``.
-On SG13G2 that is the ``mos_tt_mismatch`` section of ``cornerMOSlv.lib``, and on SKY130 the ``tt`` section with ``MC_MM_SWITCH=1`` set after it, each with ``.option seed=N``.
-``tests/test_pdleak.py`` checks that one seed gives one gm and that another seed gives another on both kits.
+On SG13G2 that is the ``mos_tt_mismatch`` section of ``cornerMOSlv.lib`` (``mos_ff_mismatch`` at ff_cold), and on SKY130 the ``tt`` section (``ff`` at ff_cold) with ``MC_MM_SWITCH=1`` set after it, each with ``.option seed=N``.
+``tests/test_pdleak.py`` checks that one seed gives one gm and that another seed gives another on both kits, and that a sample at ff_cold takes that corner's section and temperature.
+This is the tangent at the reset level of the pair alone, and it stands above the channel's own figure at 1 uA, which is a secant over the 50 mV of the gain bench's integration: 2.67 % against 2.16 % at ff_cold for the SG13G2 pair of 2/0.8 um (0.81 times), and 1.79 % against 1.86 % for the SKY130 pair of 6/3 um.
+The candidates are therefore ranked by the study and chosen by the channel's own bench (The channel at 1 uA stored, below).
 
 The noise comes from ``characterisation/pairnoise.sp.j2``.
 The gate of Mg is driven by an ideal source at the reset level rather than by Mrep, so that only the noise of Mg is counted, and its drain current is read through a zero-volt source at its voltage in the channel.
@@ -282,6 +291,8 @@ SG13G2
      - spread at tt (nA)
      - spread, worst (nA)
      - gain mismatch (%)
+     - at 1 uA, tt (%)
+     - at 1 uA, ff_cold (%)
      - noise (uV rms)
      - top headroom (V)
    * - 4 x 6/3
@@ -294,8 +305,24 @@ SG13G2
      - 156.85
      - 393.72 (ff_hot)
      - 0.22
+     - 0.62
+     - 0.73
      - 17.4
      - 0.286 (ss_hot)
+   * - 4 x 4/1.6
+     - 25.6
+     - 0.141
+     - 23.7
+     - 111.1
+     - 26.89
+     - 73.14 (ff_hot)
+     - 55.32
+     - 158.35 (ff_hot)
+     - 0.42
+     - 1.12
+     - 1.33
+     - 19.8
+     - 0.290 (ss_hot)
    * - 4 x 4/1.5
      - 24
      - 0.136
@@ -306,8 +333,66 @@ SG13G2
      - 51.19
      - 148.25 (ff_hot)
      - 0.44
+     - 1.18
+     - 1.41
      - 19.9
      - 0.290 (fs_hot)
+   * - 4 x 2/1.6
+     - 12.8
+     - 0.207
+     - 20.1
+     - 83.1
+     - 22.56
+     - 61.05 (ff_hot)
+     - 36.47
+     - 116.13 (ff_hot)
+     - 0.42
+     - 1.25
+     - 1.46
+     - 26.6
+     - 0.321 (ss_hot)
+   * - 4 x 3/1.2
+     - 14.4
+     - 0.140
+     - 23.8
+     - 110.9
+     - 16.35
+     - 45.90 (ff_hot)
+     - 32.76
+     - 104.67 (ff_hot)
+     - 0.56
+     - 1.50
+     - 1.78
+     - 23.1
+     - 0.299 (fs_hot)
+   * - 4 x 2.5/1.2
+     - 12
+     - 0.156
+     - 22.9
+     - 103.1
+     - 15.43
+     - 43.20 (ff_hot)
+     - 29.28
+     - 97.15 (ff_hot)
+     - 0.56
+     - 1.55
+     - 1.83
+     - 25.0
+     - 0.304 (fs_hot)
+   * - 4 x 2.5/1
+     - 10
+     - 0.140
+     - 23.8
+     - 110.7
+     - 12.06
+     - 34.59 (ff_hot)
+     - 23.62
+     - 82.46 (ff_hot)
+     - 0.67
+     - 1.80
+     - 2.14
+     - 25.9
+     - 0.304 (fs_hot)
    * - 4 x 2/1
      - 8
      - 0.159
@@ -318,6 +403,8 @@ SG13G2
      - 20.64
      - 76.27 (ff_hot)
      - 0.67
+     - 1.88
+     - 2.21
      - 28.8
      - 0.310 (fs_hot)
    * - 4 x 3/0.8
@@ -330,6 +417,8 @@ SG13G2
      - 20.60
      - 72.13 (ff_hot)
      - 0.82
+     - 2.07
+     - 2.49
      - 25.1
      - 0.304 (fs_hot)
    * - 4 x 2/0.8
@@ -342,6 +431,8 @@ SG13G2
      - 15.90
      - 63.40 (ff_hot)
      - 0.84
+     - 2.25
+     - 2.67
      - 30.5
      - 0.311 (fs_hot)
    * - 4 x 1.6/0.8
@@ -354,6 +445,8 @@ SG13G2
      - 13.98
      - 59.77 (ff_hot)
      - 0.84
+     - 2.35
+     - 2.76
      - 34.1
      - 0.316 (fs_hot)
    * - 4 x 2/0.5
@@ -366,18 +459,22 @@ SG13G2
      - 9.24
      - 48.14 (sf_hot)
      - 1.30
+     - 3.24
+     - 3.88
      - 35.2
      - 0.320 (fs_hot)
 
 The plan's 4 x 6/3 um draws 81 pA of gate current at tt and 208 pA at ff_hot, and its spread of 394 nA is four times the memory row.
 The drift spread then falls with the gate area, until the reset gate's own terms set its floor at ff_hot: about 40 pA out of ``pd`` at 1 uA through the pmos dummy and about 20 pA in at 10 uA through the junctions, neither of which depends on Mg.
-The mismatch falls with the gate area and with the overdrive, and 2/0.5 um misses the 1.06 % that the mirror rows of ``signoff/sg13g2.limits.toml`` give this pair out of the 1.5 % gain mismatch row.
+The mismatch falls with the gate area and with the overdrive, and at 1 uA it is about three times its value at 10 uA.
 
-Four units of 2/0.8 um a side are chosen.
-Their spread of 63.40 nA at ff_hot keeps within the 70 nA line of the memory row, their gain mismatch of 0.84 % within 1.06 %, their noise of 30.5 uV is a tenth of the 300 uV row, and their top headroom of 0.311 V is under the 0.6 V compliance row.
-The plan's 3/0.8 um unit gives 72.13 nA and misses the line.
-The 1.6/0.8 um unit gives 3.6 nA less spread at the same estimated mismatch, but its area is 20 % smaller, and 40 samples fix sigma only within about 11 % (one standard error), so the larger unit is kept.
-The choice is ``pair = [2.0, 0.8]`` and ``pair_units = 4`` in ``[cells.channel]`` of ``centroidcells/kits/sg13g2.toml``.
+Four units of 3/1.2 um a side are chosen.
+They keep the W/L of 2.5 of the 2/0.8 um units chosen before, so gm at 10 uA (110.9 uS) and with it the noise referred to ``pd`` stay where they were, and the longer units bring the channel's gain mismatch at 1 uA and ff_cold from 2.13 % to 1.31 % over 200 samples (The channel at 1 uA stored, below).
+The cost is the gate current of Mg: the drift spread at ff_hot rises from 63.40 nA to 104.67 nA, past the 70 nA line that the plan's error budget gives the leakage into ``pd`` (pending row ``cells:channel:pd_leakage_budget:sg13g2``), and the memory error of the extracted channel from 52.1 to 83.7 nA at ff_hot, inside the 100 nA of the memory row.
+No candidate meets both: every size that keeps the channel's gain mismatch at 1 uA under 1.5 % draws more than the line.
+The 2/1.6 um unit matches better (1.12 %), but leaves the memory error at 98.7 nA and gm at 10 uA 25 % lower, and the 2.5/1.2 um unit keeps 3.7 nA more of the memory row at 1.40 %.
+Their noise of 23.1 uV is under a tenth of the 300 uV row, and their top headroom of 0.299 V is under the 0.6 V compliance row.
+The choice is ``pair = [3.0, 1.2]`` and ``pair_units = 4`` in ``[cells.channel]`` of ``centroidcells/kits/sg13g2.toml``.
 
 SKY130
 ~~~~~~
@@ -395,8 +492,80 @@ SKY130
      - spread at tt (nA)
      - spread, worst (nA)
      - gain mismatch (%)
+     - at 1 uA, tt (%)
+     - at 1 uA, ff_cold (%)
      - noise (uV rms)
      - top headroom (V)
+   * - 4 x 10/5
+     - 200
+     - 0.164
+     - 16.5
+     - 94.4
+     - 0.00
+     - 0.00 (tt)
+     - 0.02
+     - 0.72 (fs_hot)
+     - 0.33
+     - 0.89
+     - 1.08
+     - 12.8
+     - 0.306 (ss_hot)
+   * - 4 x 8.5/4.25
+     - 144.5
+     - 0.164
+     - 16.6
+     - 94.7
+     - 0.00
+     - 0.00 (tt)
+     - 0.01
+     - 0.72 (ff_hot)
+     - 0.39
+     - 1.04
+     - 1.27
+     - 12.9
+     - 0.308 (ss_hot)
+   * - 4 x 8/4
+     - 128
+     - 0.164
+     - 16.7
+     - 94.8
+     - 0.00
+     - 0.00 (tt)
+     - 0.01
+     - 0.72 (ff_hot)
+     - 0.42
+     - 1.11
+     - 1.34
+     - 13.0
+     - 0.310 (ss_hot)
+   * - 4 x 6/5
+     - 120
+     - 0.225
+     - 15.6
+     - 74.7
+     - 0.00
+     - 0.00 (tt)
+     - 0.02
+     - 0.56 (ff_hot)
+     - 0.30
+     - 1.00
+     - 1.19
+     - 14.5
+     - 0.352 (ss_hot)
+   * - 4 x 6/4.5
+     - 108
+     - 0.211
+     - 15.9
+     - 78.8
+     - 0.00
+     - 0.00 (tt)
+     - 0.02
+     - 0.59 (ff_hot)
+     - 0.34
+     - 1.09
+     - 1.30
+     - 14.2
+     - 0.343 (ss_hot)
    * - 4 x 6/3
      - 72
      - 0.164
@@ -407,6 +576,8 @@ SKY130
      - 0.01
      - 0.72 (ff_hot)
      - 0.55
+     - 1.48
+     - 1.79
      - 13.3
      - 0.315 (ss_hot)
    * - 4 x 4/2
@@ -419,6 +590,8 @@ SKY130
      - 0.01
      - 0.71 (ff_hot)
      - 0.81
+     - 2.20
+     - 2.68
      - 14.3
      - 0.329 (ss_hot)
    * - 4 x 3/1
@@ -431,6 +604,8 @@ SKY130
      - 0.01
      - 0.84 (ff_hot)
      - 1.64
+     - 3.83
+     - 4.68
      - 14.9
      - 0.318 (ss_hot)
    * - 4 x 2/0.5
@@ -443,15 +618,114 @@ SKY130
      - 0.01
      - 0.88 (ff_hot)
      - 3.33
+     - 6.68
+     - 8.34
      - 17.4
      - 0.350 (fs_hot)
 
-The gate current of Mg is zero in the SKY130 models (the table then names the first corner as the worst), and every candidate keeps the drift spread under 1 nA, so the size is set by the mismatch.
-Only 6/3 and 4/2 um stay under the 1.06 % share, and four units of 6/3 um a side are kept, with 0.55 % of gain mismatch, 13.3 uV of noise and a top headroom of 0.315 V.
-Its area of 72 um2 also meets the plan's floor of 64 um2 for the 1/f noise of Mg after double sampling.
-``[cells.channel]`` of ``centroidcells/kits/sky130.toml`` is unchanged.
+The gate current of Mg is zero in the SKY130 models (the table then names the first corner as the worst), and every candidate keeps the drift spread under 1 nA, so the size is set by the mismatch, against the channel's area and its gain at 10 uA.
+The 6/3 um units kept before give 1.79 % at 1 uA and ff_cold for the pair alone and 1.65 % for the channel over 200 samples.
+A lower W/L meets the row with less area, but 6/4.5 and 6/5 um take gm at 10 uA down by 16 and 21 %, which refers every noise of the copier to ``pd`` that much larger: the noise bench of those two layouts gave estimates at 10 uA of up to 226 and 200 uV, against 66 to 166 uV for the chosen one (Figures of the noise bench).
+Four units of 8.5/4.25 um a side are chosen.
+They keep the W/L of 2 of the 6/3 um units, so gm at 10 uA (94.7 uS for the pair, 106.3 uS for the channel's gain) and the noise stay, and they bring the channel's gain mismatch at 1 uA and ff_cold to 1.02 % over 200 samples.
+The pair is the widest block of the channel's column, 39.6 um against 32.1 um before, and the channel grows to 19,885 um2, under its 20,000 um2 stretch row, where 10/5 um would make it 20,937 um2.
+Their noise of 12.9 uV and top headroom of 0.308 V are those of the 6/3 um units, and their area of 144.5 um2 meets the plan's floor of 64 um2 for the 1/f noise of Mg after double sampling.
+The choice is ``pair = [8.5, 4.25]`` and ``pair_units = 4`` in ``[cells.channel]`` of ``centroidcells/kits/sky130.toml``.
 
-On SG13G2 the chosen Mg has 6.4 um2, well under that floor, so the 10 uV line of the 1/f noise of Mg in the plan's noise budget does not hold there, and the channel's noise bench decides the noise row.
+The channel at 1 uA stored
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The candidates that the study ranks best were built into the channel, laid out and run through the bench ``gain_low`` on the extracted channel at ff_cold, the cold corner where the row is largest, over 200 samples (``signoff sim signoff/KIT.toml gain_low --corner ff_cold --samples 200``, with ``pair`` of ``[cells.channel]`` set to the candidate in the kit file).
+40 samples fix sigma within about 11 % (one standard error), and the extracted devices of each layout take the seeds in another order, so the 40-sample figures of two layouts scatter by about that much, and 200 samples rank them.
+Beside the mismatch stand the figures that the size trades it against: on SG13G2 the memory error at ff_hot, its worst corner, and on SKY130 the channel's area and the gain at 10 uA and tt (the noise bench's gain deck), which refers every copier noise to ``pd``.
+The runs were made on commit 4746bb9 with the kit file changed, and the chosen sizes were then committed and signed off (Figures).
+
+.. list-table:: SG13G2, the extracted channel
+   :header-rows: 1
+
+   * - W/L (um)
+     - gate area (um2)
+     - gain mismatch at 1 uA, ff_cold, 200 samples (%)
+     - memory error at ff_hot (nA)
+   * - 4 x 2/0.8 (before)
+     - 6.4
+     - 2.13
+     - 52.1
+   * - 4 x 2.5/1
+     - 10
+     - 1.52
+     - 67.4
+   * - 4 x 3/1
+     - 12
+     - 1.58
+     - 69.7
+   * - 4 x 2.5/1.2
+     - 12
+     - 1.40
+     - 80.0
+   * - 4 x 3/1.2
+     - 14.4
+     - 1.31
+     - 83.7
+   * - 4 x 1.5/1.6
+     - 9.6
+     - 1.25
+     - 89.7
+   * - 4 x 2/1.6
+     - 12.8
+     - 1.12
+     - 98.7
+   * - 4 x 3.5/1.4
+     - 19.6
+     - 1.15
+     - 106.4
+
+.. list-table:: SKY130, the extracted channel
+   :header-rows: 1
+
+   * - W/L (um)
+     - gate area (um2)
+     - gain mismatch at 1 uA, ff_cold, 200 samples (%)
+     - channel area, from its LEF (um2)
+     - gain at 10 uA, tt (uS)
+   * - 4 x 6/3 (before)
+     - 72
+     - 1.65
+     - 18,197
+     - 106.1
+   * - 4 x 6/4.5
+     - 108
+     - 1.11
+     - 19,182
+     - 85.4
+   * - 4 x 6/5
+     - 120
+     - 1.06
+     - 19,510
+     - 80.2
+   * - 4 x 8/4
+     - 128
+     - 1.23
+     - 19,543
+     - 106.4
+   * - 4 x 7/5
+     - 140
+     - 0.94
+     - 19,867
+     - 87.8
+   * - 4 x 8.5/4.25
+     - 144.5
+     - 1.02
+     - 19,887
+     - 106.3
+   * - 4 x 10/5
+     - 200
+     - 1.01
+     - 20,937
+     - 105.5
+
+On SG13G2 the chosen Mg has 14.4 um2, well under the 64 um2 floor, so the 10 uV line of the 1/f noise of Mg in the plan's noise budget does not hold there, and the channel's noise bench decides the noise row.
+
 Leakage into pd
 ---------------
 
@@ -496,8 +770,8 @@ Both models report a pmos in the nmos sense, so its junction currents are negate
 A junction that reads in the forward direction fails the run, which catches a wrong sign.
 What is left of each device's current is its share of the reset switch term, and the deck prints every device's share.
 gm of Mg is the central difference of its drain current over 1 mV either side of the reset level.
-The deck also prints the capacitance of the devices on ``pd`` from the current of the source at 1 kHz: 45 to 67 fF on SG13G2 and 0.28 to 0.40 pF on SKY130.
-The error uses the 5 pF of the photodiode alone, which overstates it by that share.
+The deck also prints the capacitance of the devices on ``pd`` from the current of the source at 1 kHz: 84 to 134 fF on SG13G2 and 0.56 to 0.79 pF on SKY130.
+The error uses the 5 pF of the photodiode alone, which overstates it by that share (at most 3 % on SG13G2 and 16 % on SKY130).
 A run fails when a figure is missing, unreadable or not finite.
 Both decks set ``gmin`` to 1e-15 S, because ngspice's default of 1e-12 S across every junction passes about 1 pA at 1 V of reverse bias, more than the real junctions of SKY130 at 85 C.
 
@@ -510,14 +784,16 @@ The corners are the eleven of ``signoff/KIT.limits.toml`` at the minimum supply 
 SG13G2
 ~~~~~~
 
-The tables were printed by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit sg13g2`` on commit 088413b, with Mrep and Mg of four 2/0.8 um units a side.
+The tables were printed by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit sg13g2`` on commit f4b67e4, with Mrep and Mg of four 3/1.2 um units a side.
 
 At 1 uA stored ``pd`` sits highest and the gate drive of Mg is smallest.
-The reset switch term is then the largest at every corner except ss_cold, where the gate current of Mg leads, and tt_hot, ss_hot and fs_hot, where the junctions lead.
-Most of it is the ``pd``-side pmos dummy (2/0.13 um), whose channel is inverted with its gate at vss and tunnels out of ``pd`` (about 40 pA at ff_hot).
-At 10 uA the gate current of Mg grows (25 pA at ff_hot) and ``pd`` falls, which reverses the bias of the p+ diffusions further.
+The reset switch term is then the largest at tt, ff_cold, ff_hot, sf_cold and sf_hot, the gate current of Mg leads at tt_cold, ss_cold and fs_cold, and the junctions lead at tt_hot, ss_hot and fs_hot.
+Most of the reset switch term is the ``pd``-side pmos dummy (2/0.13 um), whose channel is inverted with its gate at vss and tunnels out of ``pd`` (about 40 pA at ff_hot).
+At 10 uA the gate current of Mg grows (46 pA at ff_hot) and leads at every corner except tt_hot, ss_hot and fs_hot, where the junctions lead.
+``pd`` also falls at 10 uA, which reverses the bias of the p+ diffusions further.
 At 85 C the junctions pass 13 to 21 pA into ``pd``, which the PSP junction model of SG13G2 places mostly along the gate edge of the two pmos devices, and at 27 C and below they pass under 0.1 pA.
-The error at 10 uA is negative at every corner, and the error at 1 uA is positive at every corner except ss_cold, tt_hot, ss_hot and fs_hot, and the spread is largest at ff_hot, where the two lie furthest apart.
+The error at 10 uA is negative at every corner.
+The error at 1 uA is positive at tt, ff_cold, ff_hot, sf_cold and sf_hot and negative at the other six corners, and the spread is largest at ff_hot, where the two lie furthest apart.
 
 .. list-table:: Largest error at each stored current on SG13G2
    :header-rows: 1
@@ -527,13 +803,13 @@ The error at 10 uA is negative at every corner, and the error at 1 uA is positiv
      - corner
      - net into pd (pA)
    * - 1
-     - +9.81
+     - +8.79
      - ff_hot
-     - -23.595
+     - -21.158
    * - 10
-     - -56.78
-     - sf_hot
-     - +28.175
+     - -95.88
+     - ff_hot
+     - +47.038
 
 Terms at 1 uA stored
 ^^^^^^^^^^^^^^^^^^^^
@@ -550,93 +826,93 @@ Terms at 1 uA stored
      - gm (uS)
      - error (nA)
    * - tt
-     - 0.7228
-     - +2.111
-     - -5.457
-     - +0.057
-     - -3.289
-     - 23.7
-     - +1.56
+     - 0.7263
+     - +3.640
+     - -5.567
+     - +0.056
+     - -1.871
+     - 23.8
+     - +0.89
    * - tt_cold
-     - 0.6838
-     - +1.761
-     - -2.822
+     - 0.6877
+     - +3.074
+     - -2.897
      - +0.000
-     - -1.060
-     - 28.7
-     - +0.61
+     - +0.177
+     - 28.9
+     - -0.10
    * - tt_hot
-     - 0.7658
-     - +1.928
-     - -9.230
-     - +14.144
-     - +6.842
+     - 0.7690
+     - +3.360
+     - -9.380
+     - +14.006
+     - +7.987
      - 20.6
-     - -2.82
+     - -3.29
    * - ss_cold
-     - 0.6372
-     - +0.739
-     - -0.547
+     - 0.6413
+     - +1.376
+     - -0.570
      - +0.000
-     - +0.193
-     - 28.5
-     - -0.11
-   * - ss_hot
-     - 0.7177
-     - +0.812
-     - -2.011
-     - +14.986
-     - +13.787
-     - 20.4
-     - -5.63
-   * - ff_cold
-     - 0.7328
-     - +4.373
-     - -12.655
-     - +0.000
-     - -8.282
-     - 29.0
-     - +4.80
-   * - ff_hot
-     - 0.8162
-     - +4.171
-     - -40.804
-     - +13.038
-     - -23.595
-     - 20.8
-     - +9.81
-   * - sf_cold
-     - 0.7083
-     - +2.769
-     - -5.838
-     - +0.000
-     - -3.069
-     - 28.8
-     - +1.77
-   * - sf_hot
-     - 0.7910
-     - +2.901
-     - -18.441
-     - +13.631
-     - -1.909
-     - 20.7
-     - +0.79
-   * - fs_cold
-     - 0.6605
-     - +1.126
-     - -1.446
-     - +0.000
-     - -0.320
+     - +0.806
      - 28.6
-     - +0.18
+     - -0.46
+   * - ss_hot
+     - 0.7213
+     - +1.440
+     - -2.053
+     - +14.848
+     - +14.234
+     - 20.4
+     - -5.80
+   * - ff_cold
+     - 0.7364
+     - +7.198
+     - -12.897
+     - +0.000
+     - -5.700
+     - 29.1
+     - +3.32
+   * - ff_hot
+     - 0.8188
+     - +7.202
+     - -41.276
+     - +12.916
+     - -21.158
+     - 20.8
+     - +8.79
+   * - sf_cold
+     - 0.7121
+     - +4.681
+     - -5.969
+     - +0.000
+     - -1.288
+     - 29.0
+     - +0.75
+   * - sf_hot
+     - 0.7940
+     - +5.017
+     - -18.694
+     - +13.500
+     - -0.177
+     - 20.7
+     - +0.07
+   * - fs_cold
+     - 0.6645
+     - +2.032
+     - -1.492
+     - +0.000
+     - +0.540
+     - 28.8
+     - -0.31
    * - fs_hot
-     - 0.7418
-     - +1.249
-     - -5.202
-     - +14.566
-     - +10.614
+     - 0.7452
+     - +2.199
+     - -5.297
+     - +14.428
+     - +11.330
      - 20.5
-     - -4.35
+     - -4.64
 
 Terms at 10 uA stored
 ^^^^^^^^^^^^^^^^^^^^^
@@ -653,99 +929,102 @@ Terms at 10 uA stored
      - gm (uS)
      - error (nA)
    * - tt
-     - 0.5860
-     - +8.423
-     - -1.995
+     - 0.5891
+     - +16.351
+     - -2.060
      - +0.079
-     - +6.507
-     - 110.2
-     - -14.34
+     - +14.370
+     - 110.9
+     - -31.87
    * - tt_cold
-     - 0.5683
-     - +6.327
-     - -0.965
+     - 0.5720
+     - +12.476
+     - -1.015
      - +0.000
-     - +5.362
-     - 125.3
-     - -13.44
+     - +11.461
+     - 126.8
+     - -29.07
    * - tt_hot
-     - 0.6105
-     - +9.761
-     - -3.513
-     - +20.719
-     - +26.967
-     - 99.9
-     - -53.89
+     - 0.6131
+     - +18.741
+     - -3.590
+     - +20.607
+     - +35.758
+     - 100.1
+     - -71.59
    * - ss_cold
-     - 0.5215
-     - +2.982
-     - -0.090
+     - 0.5252
+     - +6.157
+     - -0.099
      - +0.000
-     - +2.892
-     - 124.0
-     - -7.17
+     - +6.058
+     - 125.7
+     - -15.23
    * - ss_hot
-     - 0.5611
-     - +3.855
-     - -0.541
-     - +21.116
-     - +24.430
-     - 98.3
-     - -48.01
+     - 0.5639
+     - +7.663
+     - -0.561
+     - +21.008
+     - +28.110
+     - 98.5
+     - -55.40
    * - ff_cold
-     - 0.6180
-     - +13.746
-     - -6.026
+     - 0.6215
+     - +25.467
+     - -6.197
      - +0.000
-     - +7.721
-     - 127.2
-     - -19.64
+     - +19.270
+     - 128.5
+     - -49.52
    * - ff_hot
-     - 0.6623
-     - +24.816
-     - -18.643
-     - +20.137
-     - +26.310
+     - 0.6645
+     - +45.900
+     - -18.898
+     - +20.036
+     - +47.038
      - 101.9
-     - -53.59
+     - -95.88
    * - sf_cold
-     - 0.5932
-     - +9.244
-     - -2.475
+     - 0.5968
+     - +17.688
+     - -2.562
      - +0.000
-     - +6.769
-     - 126.0
-     - -17.06
+     - +15.126
+     - 127.5
+     - -38.57
    * - sf_hot
-     - 0.6364
-     - +15.544
-     - -7.822
-     - +20.453
-     - +28.175
-     - 100.8
-     - -56.78
+     - 0.6388
+     - +29.287
+     - -7.953
+     - +20.346
+     - +41.680
+     - 100.9
+     - -84.12
    * - fs_cold
-     - 0.5449
-     - +4.315
-     - -0.258
+     - 0.5486
+     - +8.729
+     - -0.292
      - +0.000
-     - +4.057
-     - 124.9
-     - -10.13
+     - +8.437
+     - 126.5
+     - -21.34
    * - fs_hot
-     - 0.5858
-     - +6.101
-     - -1.612
-     - +20.912
-     - +25.401
-     - 99.2
-     - -50.39
+     - 0.5885
+     - +11.930
+     - -1.666
+     - +20.802
+     - +31.066
+     - 99.4
+     - -61.76
 
 Error spread
 ^^^^^^^^^^^^
 
 The spread is the error at 1 uA less the error at 10 uA at the same corner.
-Its largest value is 63.40 nA at ff_hot, against the 70 nA budget line of the leakage into ``pd``.
+Its largest value is 104.67 nA at ff_hot, which misses the 70 nA budget line of the leakage into ``pd`` by 34.67 nA, so the run's verdict is FAIL.
+sf_hot misses the line too (84.19 nA), and tt_hot keeps within it by 1.69 nA.
+Most of each miss is the error at 10 uA, where the gate current of Mg leads (45.9 pA at ff_hot and 29.3 pA at sf_hot).
+The memory row that the line serves holds on the extracted channel (83.7 nA at ff_hot, Figures), and a smaller Mg misses the gain mismatch at 1 uA stored (Sizing of Mrep and Mg), so the miss stands in ``signoff/pending`` as ``cells:channel:pd_leakage_budget:sg13g2``.
 
 .. list-table::
    :header-rows: 1
@@ -755,58 +1034,58 @@ Its largest value is 63.40 nA at ff_hot, against the 70 nA budget line of the le
      - error at 10 uA (nA)
      - spread (nA)
    * - tt
-     - +1.56
-     - -14.34
-     - 15.90
+     - +0.89
+     - -31.87
+     - 32.76
    * - tt_cold
-     - +0.61
-     - -13.44
-     - 14.05
+     - -0.10
+     - -29.07
+     - 28.97
    * - tt_hot
-     - -2.82
-     - -53.89
-     - 51.07
+     - -3.29
+     - -71.59
+     - 68.31
    * - ss_cold
-     - -0.11
-     - -7.17
-     - 7.06
+     - -0.46
+     - -15.23
+     - 14.77
    * - ss_hot
-     - -5.63
-     - -48.01
-     - 42.38
+     - -5.80
+     - -55.40
+     - 49.60
    * - ff_cold
-     - +4.80
-     - -19.64
-     - 24.44
+     - +3.32
+     - -49.52
+     - 52.85
    * - ff_hot
-     - +9.81
-     - -53.59
-     - 63.40
+     - +8.79
+     - -95.88
+     - 104.67
    * - sf_cold
-     - +1.77
-     - -17.06
-     - 18.83
+     - +0.75
+     - -38.57
+     - 39.31
    * - sf_hot
-     - +0.79
-     - -56.78
-     - 57.57
+     - +0.07
+     - -84.12
+     - 84.19
    * - fs_cold
-     - +0.18
-     - -10.13
-     - 10.32
+     - -0.31
+     - -21.34
+     - 21.03
    * - fs_hot
-     - -4.35
-     - -50.39
-     - 46.04
+     - -4.64
+     - -61.76
+     - 57.12
 
 SKY130
 ~~~~~~
 
-The tables were printed by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit sky130`` on commit 088413b, with Mrep and Mg of four 6/3 um units a side.
+The tables were printed by ``PDK_ROOT=/opt/pdk .venv/bin/python -m centroidcells.pdleak --kit sky130`` on commit f4b67e4, with Mrep and Mg of four 8.5/4.25 um units a side.
 
 The SKY130 models carry no gate tunnelling, so the term of Mg is zero.
-The junctions of the reset gate pass about 0.5 pA into ``pd`` at 85 C and a few fA at 27 C and below, and the reset switch passes at most 0.022 pA.
-The largest spread is 0.72 nA at ff_hot, against the 5 nA budget line.
+The junctions of the reset gate pass about 0.5 pA into ``pd`` at 85 C and a few fA at 27 C and below, and the reset switch passes at most 0.024 pA.
+The largest spread is 0.72 nA at ff_hot, against the 5 nA budget line, and every hot corner gives 0.72 nA.
 
 .. list-table:: Largest error at each stored current on SKY130
    :header-rows: 1
@@ -817,8 +1096,8 @@ The largest spread is 0.72 nA at ff_hot, against the 5 nA budget line.
      - net into pd (pA)
    * - 1
      - -0.15
-     - ff_hot
-     - +0.505
+     - fs_hot
+     - +0.504
    * - 10
      - -0.87
      - ff_hot
@@ -839,23 +1118,23 @@ Terms at 1 uA stored
      - gm (uS)
      - error (nA)
    * - tt
-     - 0.5817
+     - 0.5739
      - +0.000
      - +0.000
      - +0.002
      - +0.002
-     - 16.7
+     - 16.6
      - -0.00
    * - tt_cold
-     - 0.4659
+     - 0.4580
      - +0.000
      - +0.002
      - +0.002
      - +0.004
-     - 20.8
+     - 20.7
      - -0.00
    * - tt_hot
-     - 0.6830
+     - 0.6752
      - +0.000
      - +0.000
      - +0.505
@@ -863,7 +1142,7 @@ Terms at 1 uA stored
      - 14.4
      - -0.15
    * - ss_cold
-     - 0.4550
+     - 0.4475
      - +0.000
      - +0.003
      - +0.002
@@ -871,7 +1150,7 @@ Terms at 1 uA stored
      - 20.7
      - -0.00
    * - ss_hot
-     - 0.6718
+     - 0.6643
      - +0.000
      - +0.000
      - +0.505
@@ -879,23 +1158,23 @@ Terms at 1 uA stored
      - 14.4
      - -0.15
    * - ff_cold
-     - 0.4768
+     - 0.4686
      - +0.000
      - +0.002
      - +0.002
      - +0.004
-     - 20.8
+     - 20.7
      - -0.00
    * - ff_hot
-     - 0.6943
+     - 0.6860
      - +0.000
      - +0.000
-     - +0.504
      - +0.505
-     - 14.5
+     - +0.505
+     - 14.4
      - -0.15
    * - sf_cold
-     - 0.4270
+     - 0.4202
      - +0.000
      - +0.004
      - +0.002
@@ -903,7 +1182,7 @@ Terms at 1 uA stored
      - 20.7
      - -0.00
    * - sf_hot
-     - 0.6438
+     - 0.6370
      - +0.000
      - +0.000
      - +0.505
@@ -911,20 +1190,20 @@ Terms at 1 uA stored
      - 14.4
      - -0.15
    * - fs_cold
-     - 0.5047
+     - 0.4958
      - +0.000
      - +0.001
      - +0.002
      - +0.003
-     - 20.8
+     - 20.7
      - -0.00
    * - fs_hot
-     - 0.7222
+     - 0.7133
      - +0.000
      - +0.000
      - +0.504
      - +0.504
-     - 14.5
+     - 14.4
      - -0.15
 
 Terms at 10 uA stored
@@ -942,93 +1221,93 @@ Terms at 10 uA stored
      - gm (uS)
      - error (nA)
    * - tt
-     - 0.4093
+     - 0.4014
      - +0.000
      - +0.005
      - +0.003
      - +0.008
-     - 94.3
-     - -0.01
+     - 94.7
+     - -0.02
    * - tt_cold
-     - 0.3223
+     - 0.3143
      - +0.000
-     - +0.014
+     - +0.015
      - +0.003
-     - +0.017
-     - 109.1
+     - +0.018
+     - 109.4
      - -0.04
    * - tt_hot
-     - 0.4876
-     - +0.000
-     - +0.001
-     - +0.506
-     - +0.507
-     - 84.9
-     - -0.86
-   * - ss_cold
-     - 0.3108
-     - +0.000
-     - +0.017
-     - +0.003
-     - +0.020
-     - 108.4
-     - -0.04
-   * - ss_hot
-     - 0.4757
+     - 0.4799
      - +0.000
      - +0.002
-     - +0.506
-     - +0.508
-     - 84.5
-     - -0.86
-   * - ff_cold
-     - 0.3337
-     - +0.000
-     - +0.011
-     - +0.003
-     - +0.014
-     - 109.7
-     - -0.03
-   * - ff_hot
-     - 0.4995
-     - +0.000
-     - +0.001
      - +0.506
      - +0.507
      - 85.4
      - -0.87
-   * - sf_cold
-     - 0.2830
+   * - ss_cold
+     - 0.3033
      - +0.000
-     - +0.022
+     - +0.018
      - +0.003
-     - +0.025
-     - 108.0
+     - +0.021
+     - 108.9
      - -0.05
+   * - ss_hot
+     - 0.4686
+     - +0.000
+     - +0.002
+     - +0.506
+     - +0.508
+     - 85.1
+     - -0.86
+   * - ff_cold
+     - 0.3253
+     - +0.000
+     - +0.012
+     - +0.003
+     - +0.015
+     - 109.9
+     - -0.03
+   * - ff_hot
+     - 0.4913
+     - +0.000
+     - +0.001
+     - +0.506
+     - +0.507
+     - 85.8
+     - -0.87
+   * - sf_cold
+     - 0.2761
+     - +0.000
+     - +0.024
+     - +0.003
+     - +0.027
+     - 108.3
+     - -0.06
    * - sf_hot
-     - 0.4479
+     - 0.4413
      - +0.000
      - +0.003
      - +0.506
      - +0.509
-     - 84.5
+     - 85.0
      - -0.86
    * - fs_cold
-     - 0.3614
+     - 0.3524
      - +0.000
-     - +0.009
+     - +0.010
      - +0.003
-     - +0.011
-     - 109.7
-     - -0.02
+     - +0.012
+     - 110.0
+     - -0.03
    * - fs_hot
-     - 0.5272
+     - 0.5185
      - +0.000
      - +0.001
-     - +0.505
      - +0.506
-     - 85.4
-     - -0.86
+     - +0.506
+     - 85.9
+     - -0.87
 
 Error spread
 ^^^^^^^^^^^^
@@ -1042,7 +1321,7 @@ Error spread
      - spread (nA)
    * - tt
      - -0.00
-     - -0.01
+     - -0.02
      - 0.01
    * - tt_cold
      - -0.00
@@ -1050,16 +1329,16 @@ Error spread
      - 0.04
    * - tt_hot
      - -0.15
-     - -0.86
+     - -0.87
      - 0.72
    * - ss_cold
      - -0.00
-     - -0.04
+     - -0.05
      - 0.04
    * - ss_hot
      - -0.15
      - -0.86
-     - 0.71
+     - 0.72
    * - ff_cold
      - -0.00
      - -0.03
@@ -1070,19 +1349,19 @@ Error spread
      - 0.72
    * - sf_cold
      - -0.00
-     - -0.05
-     - 0.05
+     - -0.06
+     - 0.06
    * - sf_hot
      - -0.15
      - -0.86
-     - 0.71
+     - 0.72
    * - fs_cold
      - -0.00
-     - -0.02
-     - 0.02
+     - -0.03
+     - 0.03
    * - fs_hot
      - -0.15
-     - -0.86
+     - -0.87
      - 0.72
 
 Transient cross-check
@@ -1096,6 +1375,7 @@ The move of ``pd`` over 100 us, read from 1 us after the release, is compared wi
 ``pd`` is read against its value at the release, because an ngspice measure keeps only seven digits.
 The cross-check runs at tt and ff_hot at 1 and 10 uA, and agreement within 20 % is required, which a factor of two or a swapped sign fails.
 The table was printed by the SG13G2 command above.
+All four points agree within 0.7 %, so the SG13G2 run fails on its spread alone.
 
 .. list-table::
    :header-rows: 1
@@ -1107,27 +1387,27 @@ The table was printed by the SG13G2 command above.
      - difference
    * - tt
      - 1
-     - -65.17
-     - -65.13
-     - +0.1 %
+     - -36.76
+     - -36.76
+     - +0.0 %
    * - tt
      - 10
-     - +128.48
-     - +128.31
-     - -0.1 %
+     - +280.24
+     - +279.52
+     - -0.3 %
    * - ff_hot
      - 1
-     - -467.56
-     - -466.07
-     - +0.3 %
+     - -415.98
+     - -414.38
+     - +0.4 %
    * - ff_hot
      - 10
-     - +519.50
-     - +517.10
-     - -0.5 %
+     - +917.30
+     - +911.26
+     - -0.7 %
 
 The cross-check is not run on SKY130.
-Its schematic devices carry no diffusion, so the channel in a transient holds none of the junctions that make up nearly all of the term, and with the drawn diffusion ``pd`` would move by at most 9.55 uV (printed by the SKY130 command).
+Its schematic devices carry no diffusion, so the channel in a transient holds none of the junctions that make up nearly all of the term, and with the drawn diffusion ``pd`` would move by at most 9.08 uV (printed by the SKY130 command).
 ``tests/test_pdleak.py`` repeats the SG13G2 terms and the cross-check at tt and 10 uA.
 
 Benches
@@ -1173,11 +1453,9 @@ Each bench has behavioural stand-in tests in ``tests/test_channel_benches.py`` (
 Figures
 -------
 
-Every row is judged on the extracted channel, from ``signoff run signoff/KIT.toml`` on the layout with Cs over the grgc's arrays (``build/signoff/KIT/spec/values.csv``).
-The schematic figures beside them are from the CI run of the change that added the noise bench (a clean clone under ``.ci/run``), when the channel had no layout yet.
-Every locked binding row is met on both kits.
-The own row ``gain_mismatch_low`` is missed on both: ``signoff sim signoff/KIT.toml gain_low`` at all eleven corners on the extracted channel of this layout gives 1.61 % at tt and 1.85 to 1.86 % at the cold corners on SKY130, and 1.96 % and 2.14 to 2.16 % on SG13G2, against 1.5 % (pending rows ``KIT:spec:gain_mismatch_low``).
-At 1 uA Mrep and Mg run in weak inversion, where the threshold mismatch between them moves the current of Mg at the reset level, and gm with it, about three times as much as at 10 uA.
+Every row is judged on the extracted channel, from ``signoff run signoff/KIT.toml`` on commit f4b67e4 (``build/signoff/KIT/spec/values.csv``).
+The schematic figures beside them are from ``signoff sim signoff/KIT.toml memory compliance supply gain gain_low settle noise --schematic`` on the same commit.
+Every binding row is met on both kits, the own row ``gain_mismatch_low`` with them.
 
 .. list-table:: Worst corner of each row, extracted against schematic
    :header-rows: 1
@@ -1190,34 +1468,40 @@ At 1 uA Mrep and Mg run in weak inversion, where the threshold mismatch between 
      - SG13G2 schematic
    * - memory_error
      - 100 nA
-     - 11.5 nA (fs_hot)
-     - 18.8 nA (ff_cold)
-     - 56.6 nA (sf_hot)
-     - 56.2 nA (sf_hot)
+     - 11.3 nA (sf_cold)
+     - 18.9 nA (ff_cold)
+     - 83.7 nA (ff_hot)
+     - 84.9 nA (ff_hot)
    * - compliance
      - 0.6 V
-     - 0.549 V (sf_cold)
-     - 0.516 V (sf_cold)
-     - 0.428 V (fs_hot)
-     - 0.425 V (fs_hot)
+     - 0.557 V (sf_cold)
+     - 0.520 V (sf_cold)
+     - 0.425 V (ss_hot)
+     - 0.423 V (ss_hot)
    * - noise (95 % bound)
      - 300 uV
-     - 298.0 uV (fs_cold)
-     - 294.1 uV (fs_hot)
-     - 292.6 uV (tt)
-     - 291.9 uV (fs_cold)
+     - 276.0 uV (tt)
+     - 273.8 uV (tt)
+     - 287.4 uV (ss_cold)
+     - 285.5 uV (sf_hot)
    * - supply_current
      - 60 uA
      - 36.9 uA (fs_hot, 1.8 V)
-     - 36.8 uA (fs_hot, 1.8 V)
-     - 37.0 uA (ff_hot, 1.2 V)
+     - 36.9 uA (fs_hot, 1.8 V)
+     - 37.1 uA (ff_hot, 1.2 V)
      - 37.0 uA (ff_hot, 1.2 V)
    * - gain_mismatch
      - 1.5 %
-     - 0.57 %
-     - 0.57 %
-     - 0.78 %
-     - 0.80 %
+     - 0.52 %
+     - 0.49 %
+     - 0.48 %
+     - 0.63 %
+   * - gain_mismatch_low (own row, tt and ff_cold)
+     - 1.5 %
+     - 0.99 % (ff_cold)
+     - 0.94 % (ff_cold)
+     - 1.25 % (ff_cold)
+     - 1.34 % (ff_cold)
    * - memory_yield, compliance_yield
      - 0.95
      - 1.0, 1.0
@@ -1226,22 +1510,22 @@ At 1 uA Mrep and Mg run in weak inversion, where the threshold mismatch between 
      - 1.0, 1.0
    * - output_resistance (stretch)
      - 50 Mohm
-     - 76.1 Mohm (sf_cold)
-     - 76.9 Mohm (sf_cold)
-     - 16.8 Mohm (sf_cold), missed
-     - 16.8 Mohm (ss_cold), missed
+     - 81.3 Mohm (sf_cold)
+     - 82.3 Mohm (sf_cold)
+     - 20.3 Mohm (ss_cold), missed
+     - 20.3 Mohm (ss_cold), missed
    * - settling (stretch)
      - 1000 ns
-     - 1016 ns (ss_hot), missed
-     - 628 ns (fs_hot)
-     - 1260 ns (fs_cold), missed
-     - 998 ns (ss_cold)
+     - 1020 ns (ss_hot), missed
+     - 682 ns (fs_hot)
+     - 1262 ns (fs_cold), missed
+     - 1000 ns (ss_cold)
    * - memory_error_low_supply (stretch)
      - 100 nA
-     - 15.6 nA (sf_cold, 1.4 V)
-     - 12.6 nA (fs_cold, 1.4 V)
-     - 59.4 nA (sf_hot, 1.0 V)
-     - 60.0 nA (sf_hot, 1.0 V)
+     - 16.1 nA (sf_cold, 1.4 V)
+     - 12.7 nA (fs_cold, 1.4 V)
+     - 86.7 nA (ff_hot, 1.0 V)
+     - 92.8 nA (ff_hot, 1.0 V)
    * - compliance_low_supply (stretch)
      - 0.6 V
      - 1.4 V at ss_cold and sf_cold, 0.611 V at tt_cold, missed (review row R7)
@@ -1250,19 +1534,21 @@ At 1 uA Mrep and Mg run in weak inversion, where the threshold mismatch between 
      - 0.421 V (fs_hot, 1.0 V)
    * - area (stretch)
      - 20,000 um2
-     - 18,195 um2
+     - 19,885 um2
      -
-     - 16,415 um2
+     - 16,747 um2
      -
+
+Against the layout with 6/3 um (SKY130) and 2/0.8 um (SG13G2) units of Mrep and Mg (the signoff runs of commit 99ee9b0), the gain mismatch at 1 uA fell from 1.86 and 2.16 % at ff_cold (``signoff sim signoff/KIT.toml gain_low`` on commit 4746bb9), and the gain at 10 uA kept its gm, so the noise stays as it was.
+The larger gate current of Mg on ``pd`` raises the SG13G2 memory error from 56.6 nA (sf_hot) to 83.7 nA (ff_hot), the cost of the longer units (Sizing of Mrep and Mg), and the SKY130 compliance moves from 0.549 to 0.557 V and its area from 18,195 to 19,885 um2.
 
 The noise figure is the 95 % upper bound at the first look that decides the row, so at a corner where the row is met it sits close under 300 uV whatever the spread, and its worst corner moves from run to run because trnoise does not repeat.
-On the layout before Cs moved over the arrays the same bench gave 297.6 uV at tt on SKY130 (from five reads at 10 uA stored, whose estimate is 125 uV) and 271.4 uV at sf_cold on SG13G2.
 
 ``make mc-full`` runs the three Monte Carlo benches at tt over 500 samples instead of 40, outside CI, and writes ``doc/datasheet/mc_full_KIT.csv``.
-Its run on the layout with Cs over the arrays (commit 99ee9b0, with only the ``mc-full`` target and ``centroidcells/mcfull.py`` not yet committed, and the three SG13G2 benches started by hand with the same ``signoff sim`` commands at the same time) gave both yields at 1.0 on both kits, so every one of the 500 samples held the memory and compliance rows, and a gain sigma over mean of 0.59 % on SKY130 and 0.72 % on SG13G2, against 1.5 %.
+Its run on commit f4b67e4 (the three benches of each kit one after the other with ``-j 2``, both kits at the same time) gave both yields at 1.0 on both kits, so every one of the 500 samples held the memory and compliance rows, and a gain sigma over mean at 10 uA of 0.49 % on SKY130 and 0.53 % on SG13G2, against 1.5 %.
 
 Three figures move by more than 20 % on extraction.
-The memory error on SKY130 falls from 18.8 nA to 11.5 nA at the worst corner, while SG13G2 stays within 1 %.
+The memory error on SKY130 falls from 18.9 nA to 11.3 nA at the worst corner, while SG13G2 stays within 2 %.
 The extracted netlist gives every device its drawn source and drain areas, which the schematic leaves out, and adds the wiring capacitance, 0.10 pF of it on ``g1``.
 The memory bench prints the error of each stored level as the injection at the start of the hold and the drift over the 100 us after it, and at ff_hot and 10 uA the two move in opposite directions.
 
@@ -1292,28 +1578,28 @@ The memory bench prints the error of each stored level as the injection at the s
 
 The drawn junctions triple the drift (their leakage at the hot corner), and the wiring capacitance turns the injection negative, so the two partly cancel and the extracted figure comes out below the schematic's.
 The cancellation depends on both and is not a design margin.
-With Cs over the arrays the extracted figure at ff_hot is 10.9 nA.
+On the present layout the extracted figure at ff_hot is 9.6 nA.
 The last two rows come from batch ngspice runs of copies of signoff's deck of that corner (``build/signoff/sky130/spec/memory/ff_hot``) with the capacitors or the area parameters of the channel's devices deleted from the netlist, which no committed bench repeats, and the first from ``signoff sim signoff/sky130.toml memory --corner ff_hot --schematic``.
-The settling time rises at every corner on both kits, to 1008 to 1016 ns on SKY130 and 1010 to 1260 ns on SG13G2.
-The reset is released 1 us after the copy starts, and the wiring from ``rst`` to ``pd`` (1.4 fF on SKY130, 1.0 fF on SG13G2, against 0.19 and 0.13 fF from ``rstb``) then steps ``pd``, so that the copy moves to a new current that is more than the 10 nA band away, and the figure becomes the time of the release plus the last settling (pending rows ``cells:channel:settling:KIT``).
+The settling time rises at every corner on both kits, to 1010 to 1020 ns on SKY130 and 1010 to 1262 ns on SG13G2.
+The reset is released 1 us after the copy starts, and the wiring from ``rst`` to ``pd`` (1.5 fF on SKY130, 1.0 fF on SG13G2, against 0.19 and 0.13 fF from ``rstb``) then steps ``pd``, so that the copy moves to a new current that is more than the 10 nA band away, and the figure becomes the time of the release plus the last settling (pending rows ``cells:channel:settling:KIT``).
 The read is not affected, because the copy ends 1 us after the release and stores the current after it.
-On SG13G2 the cold corners add some 250 ns, because there the copy loop answers the step with more ringing: at tt_cold ``g1`` overshoots its final value by 136 uV 50 ns after the release and by 87 uV again about 200 ns after it, against its band of 78 uV, where tt gives 74 and 58 uV against 85 uV.
+On SG13G2 the cold corners add some 250 ns, because there the copy loop answers the step with more ringing: on the layout before Mrep and Mg were resized, at tt_cold ``g1`` overshot its final value by 136 uV 50 ns after the release and by 87 uV again about 200 ns after it, against its band of 78 uV, where tt gave 74 and 58 uV against 85 uV.
 These waveforms come from copies of signoff's settle deck of each corner with ``g1`` written out, which no committed bench repeats.
-On SKY130 the memory error at the 1.4 V stretch supply rises from 12.6 to 15.6 nA (+24 %), and its worst corner moves from fs_cold to sf_cold.
+On SKY130 the memory error at the 1.4 V stretch supply rises from 12.7 to 16.1 nA (+27 %), and its worst corner moves from fs_cold to sf_cold.
 
 Crossings
 ---------
 
 The crossings run the shortest case of every channel bench where the signed-off corners do not reach: at the stretch supply, with V_M moved, with the passives of the other process extreme, and over two reads in a row.
 They run on the schematic (``build/KIT/netlist/channel.spice`` and its subcells), and the same cases run on the extracted channel with ``make crossings-extracted`` (Extracted channel).
-Every figure of this section outside Extracted channel was printed by ``make crossings`` on this change, which builds the default cells of both kits and then runs ``python -m centroidcells.crossings --kit KIT --root build/crossings`` for each kit.
+Every figure of this section outside Extracted channel was printed on this change by ``python -m centroidcells.crossings --kit KIT``, which ``make crossings`` runs for each kit after it has built the default cells of both kits.
 The command is not part of ``make test``.
-Under ``taskset -c 4,5``, with two runs at a time, the 105 cases took 159 s after a build of 62 s.
+Under ``taskset -c 4,5``, with two runs at a time, the 105 cases took 155 s.
 
 Each deck is rendered from the bench templates through ``centroidcells.benches.channel_context``, so the phases, the hold, the read instant and the read filter are those of the benches.
 The runner writes the corner's header as signoff does for the devices of the channel (transistors and capacitors at the corner's process and passives, seed 1, the temperature and the supply) and runs ngspice 45 through ``centroidcells.sim``, one thread and one folder a case under ``build/crossings/KIT/CASE``, with every figure in ``build/crossings/KIT/results.csv``.
 ngspice starts with the project's own start-up lines rather than signoff's, whose compatibility mode on SKY130 can move a figure slightly, so a case need not agree exactly with signoff's run of the same corner.
-The unmoved settling case of SG13G2 at ss_cold and 1.08 V gives 997.6 ns, where signoff printed 998 ns (Figures).
+On the extracted channel the unmoved settling case of SKY130 at ss_cold and 1.62 V gives 1014.0 ns, where signoff's run of the same netlist printed 1014.3 ns, and that of SG13G2 at ss_cold and 1.08 V gives 1080.4 ns, as signoff's run did.
 The command fails when a case does not run, when a case misses without its row in ``signoff/pending``, and when a listed case is met.
 
 .. list-table:: Shortest case of each bench
@@ -1385,34 +1671,34 @@ Results
      - SG13G2 ff_hot
    * - memory error at 10 uA (nA)
      - 100
-     - 7.8
-     - 11.1
-     - -4.9
-     - -62.0
+     - 8.1
+     - 11.2
+     - -12.3
+     - -100.3, missed
    * - compliance (V)
      - 0.6
      - 1.400, missed
-     - 0.513
+     - 0.516
      - 0.361
-     - 0.406
+     - 0.409
    * - supply current (uA)
      - 60
      - 35.2
-     - 36.5
-     - 36.3
+     - 36.6
+     - 36.4
      - 36.9
    * - gain (uS)
      - positive
-     - 74.6
-     - 91.5
-     - 136.9
-     - 114.4
+     - 75.9
+     - 91.9
+     - 139.6
+     - 114.9
    * - settling (ns)
      - 1000
-     - 1016, missed
-     - 598
-     - 1322, missed
-     - 508
+     - 1032, missed
+     - 648
+     - 1316, missed
+     - 516
 
 .. list-table:: V_M at 0.65, 1 and 1.35 times its value, minimum supply (1.62 V on SKY130, 1.08 V on SG13G2)
    :header-rows: 1
@@ -1459,34 +1745,34 @@ Results
      - 21.11
    * - memory error at 10 uA (nA)
      - ss_cold
-     - 10.8
-     - 11.5
-     - 11.8
-     - -5.1
-     - -6.7
-     - -7.3
+     - 11.0
+     - 11.7
+     - 12.0
+     - -12.4
+     - -13.9
+     - -14.4
    * - memory error at 10 uA (nA)
      - ff_hot
-     - 20.8
-     - 22.7
-     - 23.4
-     - -44.6
-     - -53.6
-     - -57.2
+     - 21.0
+     - 22.8
+     - 23.5
+     - -83.0
+     - -92.0
+     - -95.6
    * - compliance (V)
      - ss_cold
+     - 0.472
+     - 0.472
      - 0.468
-     - 0.464
-     - 0.464
-     - 0.425
-     - 0.420
-     - 0.412
+     - 0.423
+     - 0.417
+     - 0.406
    * - compliance (V)
      - ff_hot
+     - 0.492
      - 0.488
      - 0.488
-     - 0.488
-     - 0.414
+     - 0.417
      - 0.414
      - 0.414
    * - supply current (uA)
@@ -1494,49 +1780,49 @@ Results
      - 36.7
      - 36.7
      - 36.7
-     - 36.4
-     - 36.4
-     - 36.4
+     - 36.5
+     - 36.5
+     - 36.5
    * - supply current (uA)
      - ff_hot
      - 36.8
      - 36.8
      - 36.8
-     - 36.9
-     - 36.9
-     - 36.9
+     - 37.0
+     - 37.0
+     - 37.0
    * - gain (uS)
      - ss_cold
-     - 120.0
+     - 120.1
      - 119.9
-     - 119.8
-     - 139.3
-     - 139.4
-     - 139.3
+     - 119.9
+     - 141.9
+     - 142.0
+     - 141.9
    * - gain (uS)
      - ff_hot
-     - 95.7
-     - 95.4
-     - 95.4
-     - 116.7
+     - 95.8
+     - 95.6
+     - 95.5
+     - 117.1
+     - 116.0
      - 115.6
-     - 115.2
    * - settling (ns)
      - ss_cold
-     - 497
-     - 471
-     - 467
-     - 1114, missed
-     - 997.6
-     - 1003, missed
+     - 523
+     - 511
+     - 509
+     - 1120, missed
+     - 999.6
+     - 1004, missed
    * - settling (ns)
      - ff_hot
-     - 606
-     - 596
-     - 594
-     - 566
-     - 500
-     - 458
+     - 648
+     - 648
+     - 646
+     - 570
+     - 508
+     - 468
 
 .. list-table:: Passives of the other extreme, minimum supply
    :header-rows: 1
@@ -1547,30 +1833,30 @@ Results
      - SG13G2 ss_cold, bcs
      - SG13G2 ff_hot, wcs
    * - memory error at 10 uA (nA)
-     - 16.2
-     - 17.3
-     - -6.2
-     - -54.4
+     - 16.6
+     - 17.4
+     - -13.3
+     - -92.8
    * - compliance (V)
-     - 0.464
+     - 0.468
      - 0.488
-     - 0.417
+     - 0.414
      - 0.414
    * - supply current (uA)
      - 36.7
      - 36.8
-     - 36.4
-     - 36.9
+     - 36.5
+     - 37.0
    * - gain (uS)
-     - 119.9
-     - 95.4
-     - 139.4
-     - 115.7
+     - 120.0
+     - 95.5
+     - 142.0
+     - 116.0
    * - settling (ns)
-     - 467
-     - 572
+     - 507
+     - 638
      - 997.6
-     - 532
+     - 540
 
 .. list-table:: Stored current stepped from 10 to 1 uA, stretch supply
    :header-rows: 1
@@ -1582,51 +1868,58 @@ Results
      - left by the first copy (nA)
    * - SKY130
      - ss_cold, 1.4 V
-     - 1.01
-     - 0.98
-     - 0.02
+     - 1.05
+     - 1.02
+     - 0.03
    * - SKY130
      - ff_hot, 1.4 V
-     - 2.14
+     - 2.19
      - 2.01
-     - 0.14
+     - 0.18
    * - SG13G2
      - ss_cold, 1.0 V
-     - -1.12
-     - -0.41
-     - 0.71
+     - -1.88
+     - -0.73
+     - 1.15
    * - SG13G2
      - ff_hot, 1.0 V
-     - -6.69
-     - -6.63
-     - 0.06
+     - -7.79
+     - -7.68
+     - 0.11
 
-In the repeat case on SG13G2 at sf_hot the reads give 1475.1 and 1487.3 nA, a difference of 12.2 nA against the 100 nA of the memory row.
+In the repeat case on SG13G2 at sf_hot the reads give 1455.2 and 1467.0 nA, a difference of 11.8 nA against the 100 nA of the memory row.
 
-Of the 105 cases, five miss, and each stands in ``signoff/pending`` as a ``crossings:CASE:KIT`` row.
-None is mended, because none is a mistake in the design that a small change would fix.
+Of the 105 cases, six miss, and each stands in ``signoff/pending`` as a ``crossings:CASE:KIT`` row.
+None is mended.
+The memory case of SG13G2 follows from the gate area of Mg (Sizing of Mrep and Mg), and the others are not mistakes in the design that a small change would fix.
 
 At the 1.4 V stretch supply SKY130 misses compliance at ss_cold, as review row R7 expects, and settling with it.
-In the dark the held current is within 3.4 nA, and the memory case meets with 7.8 nA.
-Under signal the output stops 140 nA short of its 10 uA full scale (``signal_error_na``), because at 1.4 V and -40 C the cascode bias ``vcasp`` has no room and Mg and Mgc run out of headroom before they carry the 20 uA of a full-scale output, so the figure is vdd.
-Settling ends at 1016 ns, 16 ns after the release of the reset gate, which moves ``g1`` out of its 35 uV band once more.
-At 1.62 V the same corner settles in 471 ns.
+In the dark the held current is within 3.5 nA, and the memory case meets with 8.1 nA.
+Under signal the output stops 184 nA short of its 10 uA full scale (``signal_error_na``), because at 1.4 V and -40 C the cascode bias ``vcasp`` has no room and Mg and Mgc run out of headroom before they carry the 20 uA of a full-scale output, so the figure is vdd.
+Settling ends at 1032 ns, 32 ns after the release of the reset gate, which moves ``g1`` out of its 36 uV band once more.
+At 1.62 V the same corner settles in 511 ns.
 
 On SG13G2 the settling figure at ss_cold is held at the end of the reset phase.
-At that corner the reset gate charges the 5 pF of the photodiode slowly (its on-resistance is the pending row ``cells:transmission_gate:on_resistance``), so ``pd`` is still short of its new reset level when the 1 us reset ends, and ``g1`` enters its band only then (997.6 ns at 1.08 V).
-Whenever the release of the reset gate moves ``g1`` out of its band again, the figure is 1000 ns plus the time ``g1`` takes to return, which is 322 ns at 1.0 V, and 114 and 3 ns at 1.08 V with V_M at 0.65 and 1.35 times its value.
-The copy phase runs on for 1 us after the release and stores the current that follows, so the reads are not affected, and the memory cases there give 4.9 to 7.3 nA.
+At that corner the reset gate charges the 5 pF of the photodiode slowly (its on-resistance is the pending row ``cells:transmission_gate:on_resistance``), so ``pd`` is still short of its new reset level when the 1 us reset ends, and ``g1`` enters its band only then (999.6 ns at 1.08 V).
+Whenever the release of the reset gate moves ``g1`` out of its band again, the figure is 1000 ns plus the time ``g1`` takes to return, which is 316 ns at 1.0 V, and 120 and 4 ns at 1.08 V with V_M at 0.65 and 1.35 times its value.
+The copy phase runs on for 1 us after the release and stores the current that follows, so the reads are not affected, and the memory cases there give 12.3 to 14.4 nA.
 A wider reset gate would settle ``pd`` within the reset, but it would raise the leakage into ``pd``, which sets the memory row on SG13G2 (Sizing of Mrep and Mg), so the gate is kept.
 
-V_M moved by 35 % either way keeps every binding row on both kits.
-The largest change is in the memory error at 10 uA and ff_hot on SG13G2, -44.6 and -57.2 nA against -53.6 nA, mostly in its drift over the hold (-39.5 and -53.3 nA against -49.4 nA).
-The lower V_M lifts ``x`` in the copy at 10 uA and ff_hot from 0.339 to 0.360 V on SG13G2, far under the 0.78 V that review row R15 feared, and compliance there stays at 0.414 V.
-The passives of the other extreme move the memory error at 10 uA by 4.7 and 5.4 nA on SKY130 and by at most 0.8 nA on SG13G2, and settling by at most 32 ns, and they leave compliance, supply current and gain within 1 %.
+At the 1.0 V stretch supply SG13G2 misses the memory case at ff_hot by 0.3 nA, with -100.3 nA at 10 uA.
+Of that, -94.7 nA is the drift over the hold (``drift_i10u_na``) and -5.6 nA the injection (``injection_i10u_na``).
+The drift is the current into ``pd`` integrated over the read (Leakage into pd), and the gate current of Mg in it grows with the gate area of Mg.
+With Mrep and Mg of four 2/0.8 um units a side the drift at ff_hot and 1.08 V was -49.4 nA in the same case, against -88.2 nA with the present 3/1.2 um units, while the gain there stayed at 116 uS.
+The extracted channel meets the case with -97.0 nA (Extracted channel).
 
-The first copy leaves at most 0.71 nA in the second (SG13G2 at ss_cold and 1.0 V).
-In the repeat case the transmission gate holds ``pd`` within 0.013 mV of the gate of Mrep at both releases (``residue_1_mv``, ``residue_2_mv``).
-Mrep restores the 50 mV itself, through its own 1/gm of about 48 kohm at 1 uA (20.7 uS at sf_hot, Leakage into pd) on 5 pF, and the second reset level lies 0.61 mV under the first (``shift_mv``).
-The double sampling cancels that level, and the 12.2 nA by which the second read exceeds the first is the rise of gm of Mg over the read from the lower level.
+V_M moved by 35 % either way keeps every binding row on both kits.
+The largest change is in the memory error at 10 uA and ff_hot on SG13G2, -83.0 and -95.6 nA against -92.0 nA, mostly in its drift over the hold (-78.3 and -92.1 nA against -88.2 nA).
+The lower V_M lifts ``x`` in the copy at 10 uA and ff_hot from 0.339 to 0.361 V on SG13G2, far under the 0.78 V that review row R15 feared, and compliance there is 0.417 V against 0.414 V.
+The passives of the other extreme move the memory error at 10 uA by 4.9 and 5.4 nA on SKY130 and by at most 0.8 nA on SG13G2, and settling by at most 32 ns, and they leave compliance, supply current and gain within 1 %.
+
+The first copy leaves at most 1.15 nA in the second (SG13G2 at ss_cold and 1.0 V).
+In the repeat case the transmission gate holds ``pd`` within 0.031 mV of the gate of Mrep at both releases (``residue_1_mv``, ``residue_2_mv``).
+Mrep restores the 50 mV itself, through its own 1/gm at 1 uA on 5 pF, and the second reset level lies 0.60 mV under the first (``shift_mv``).
+The double sampling cancels that level, and the 11.8 nA by which the second read exceeds the first is the rise of gm of Mg over the read from the lower level.
 
 ``tests/test_crossings.py`` checks the case list of both kits, the judging at each limit, the worst pick in both orders, and that a missing or unreadable figure, a case without its netlists and the kit ``nokit`` fail.
 Two of its cases run the memory and step decks on the behavioural channel of the bench tests.
@@ -1653,10 +1946,9 @@ That is sound because the node is held by the 30 x 30 um filter capacitor, and t
 
 A case that misses on the extracted channel stands in ``signoff/pending`` as ``crossings:extracted_CASE:KIT``, apart from the schematic's row of the same case, because a listed case that is met fails the run that met it.
 
-The extracted figures below were printed by ``python -m centroidcells.crossings --kit KIT --extracted build/signoff/KIT/netlists/channel.spice --jobs 3`` on the netlists of the full signoff runs of the layout with Cs over the grgc's arrays (sha256 beginning ``02d791a66ab9`` on SKY130 and ``5ac79777c76b`` on SG13G2, printed by the command), which is what ``make crossings-extracted`` runs.
+The extracted figures below were printed on this change by ``python -m centroidcells.crossings --kit KIT --extracted PATH`` on the netlists of full signoff runs of this layout (sha256 beginning ``2638282af2a6`` on SKY130 and ``2900b8444da7`` on SG13G2, printed by the command), which is what ``make crossings-extracted`` runs.
 The schematic figures beside them come from ``python -m centroidcells.crossings --kit KIT`` on the same change, which repeats every figure of Results.
-The same cases on the layout with Cs under the grgc missed the same 11 and 10 cases, with every figure within 16 ns, 2.2 nA, 8 mV and 0.23 uS of these.
-Under ``taskset -c 6,7``, with two runs at a time, the 105 extracted cases took 131 s.
+Under ``taskset -c 4,5``, with two runs at a time, the 105 extracted cases took 167 s.
 
 .. list-table:: Range of each figure over the cases of a kit, schematic and extracted
    :header-rows: 1
@@ -1669,51 +1961,51 @@ Under ``taskset -c 6,7``, with two runs at a time, the 105 extracted cases took 
      - SG13G2 extracted
    * - memory error at 10 uA (nA)
      - 100
-     - 7.8 to 23.4
-     - -10.5 to 16.1
-     - -62.0 to -4.9
-     - -66.7 to -3.8
+     - 8.1 to 23.5
+     - -9.7 to 17.7
+     - -100.3 to -12.3
+     - -98.4 to -10.7
    * - compliance (V)
      - 0.6
-     - 0.464 to 1.400
-     - 0.496 to 1.400
-     - 0.361 to 0.425
+     - 0.468 to 1.400
+     - 0.500 to 1.400
+     - 0.361 to 0.423
      - 0.364 to 0.425
    * - supply current (uA)
      - 60
-     - 35.23 to 36.80
-     - 35.25 to 36.85
-     - 36.26 to 36.92
-     - 36.30 to 36.95
+     - 35.22 to 36.82
+     - 35.25 to 36.88
+     - 36.41 to 36.96
+     - 36.44 to 36.99
    * - gain (uS)
      - positive
-     - 74.6 to 120.0
-     - 75.0 to 120.9
-     - 114.4 to 139.4
-     - 114.9 to 139.6
+     - 75.9 to 120.1
+     - 76.4 to 121.0
+     - 114.9 to 142.0
+     - 115.4 to 142.1
    * - settling (ns)
      - 1000
-     - 467 to 1016
-     - 1008 to 1652
-     - 458 to 1322
-     - 1010 to 1516
+     - 507 to 1032
+     - 1010 to 1678
+     - 468 to 1316
+     - 1010 to 1500
    * - error at the second read of the step (nA)
      - 100
-     - 1.01 to 2.15
-     - -1.07 to 2.11
-     - -6.69 to -1.12
-     - -10.52 to -3.64
+     - 1.05 to 2.19
+     - -1.09 to 2.12
+     - -7.79 to -1.88
+     - -10.95 to -4.29
    * - difference of two reads (nA)
      - 100
      -
      -
-     - 12.2
-     - 13.2
+     - 11.8
+     - 13.6
    * - cases missed
      -
      - 2 of 52
      - 11 of 52
-     - 3 of 53
+     - 4 of 53
      - 10 of 53
 
 .. list-table:: Settling (ns) of each case, schematic and extracted
@@ -1725,68 +2017,70 @@ Under ``taskset -c 6,7``, with two runs at a time, the 105 extracted cases took 
      - SG13G2 schematic
      - SG13G2 extracted
    * - ss_cold, stretch supply
-     - 1016
-     - 1652
-     - 1322
-     - 1516
+     - 1032
+     - 1678
+     - 1316
+     - 1500
    * - ff_hot, stretch supply
-     - 598
-     - 1008
-     - 508
+     - 648
+     - 1010
+     - 516
      - 1010
    * - ss_cold, minimum supply
-     - 471
-     - 1012
-     - 997.6
-     - 1076
+     - 511
+     - 1014
+     - 999.6
+     - 1080
    * - ff_hot, minimum supply
-     - 596
-     - 1012
-     - 500
+     - 648
+     - 1014
+     - 508
      - 1010
    * - ss_cold, V_M x0.65
-     - 497
-     - 1158
-     - 1114
-     - 1140
+     - 523
+     - 1167
+     - 1120
+     - 1144
    * - ss_cold, V_M x1.35
-     - 467
-     - 1016
-     - 1003
+     - 509
+     - 1052
+     - 1004
      - 1016
    * - ff_hot, V_M x0.65
-     - 606
-     - 1182
-     - 566
-     - 1320
+     - 648
+     - 1192
+     - 570
+     - 1324
    * - ff_hot, V_M x1.35
-     - 594
-     - 1016
-     - 458
+     - 646
+     - 1044
+     - 468
      - 1012
    * - ss_cold, other passives
-     - 467
-     - 1008
+     - 507
+     - 1010
      - 997.6
-     - 1234
+     - 1238
    * - ff_hot, other passives
-     - 572
-     - 1016
-     - 532
+     - 638
+     - 1020
+     - 540
      - 1014
 
 Every settling case misses on the extracted channel of both kits, for the reason of the pending rows ``cells:channel:settling:KIT``.
-The release of the reset 1 us after the copy starts steps ``pd`` by -0.272 to -0.337 mV on SKY130 and by -0.131 to -0.205 mV on SG13G2 through the wiring from ``rst``.
-That moves the current the copy settles to by more than the 10 nA of the band, and the final ``g1`` by 146 to 290 uV, so the figure is 1000 ns plus the time ``g1`` takes to follow.
-In 12 of the 20 cases ``g1`` is back in its band within 21 ns, and at SG13G2 ss_cold and 1.08 V within 76 ns.
-The copy loop rings longer after the step with V_M at 0.65 times its value (158 and 182 ns on SKY130, 140 and 320 ns on SG13G2) and at SG13G2 ss_cold with the bcs passives (234 ns).
-At ss_cold and the stretch supply ``g1`` has not settled when the reset is released on either kit, and the loop then rings, which ends these cases at 1652 and 1516 ns.
-The steps of ``pd``, the offsets of ``g1`` and the number of cases back within 21 ns above, and at ff_hot with V_M at 0.65 a ``g1`` 273 uV off 52 ns after the release on SG13G2, and at the stretch supply a ``g1`` 1.61 mV (SKY130) and 0.81 mV (SG13G2) off at the release that rings to 2.0 and 3.1 mV, come from copies of the extracted settle decks of the layout with Cs under the grgc with ``g1`` written out, which no committed bench repeats.
+The release of the reset 1 us after the copy starts steps ``pd`` through the wiring from ``rst``, 1.5 fF on SKY130 and 1.0 fF on SG13G2 against 0.19 and 0.13 fF from ``rstb`` (``python -m centroidcells.coupling`` on the same netlists).
+That moves the current the copy settles to by more than the 10 nA of the band, so the figure is 1000 ns plus the time ``g1`` takes to follow.
+In 10 of the 20 cases ``g1`` is back in its band within 21 ns, with V_M at 1.35 times its value on SKY130 within 52 ns, and at SG13G2 ss_cold and 1.08 V within 80 ns.
+It takes longer with V_M at 0.65 times its value (167 and 192 ns on SKY130, 144 and 324 ns on SG13G2) and at SG13G2 ss_cold with the bcs passives (238 ns).
+At ss_cold and the stretch supply ``g1`` has not settled when the reset is released on either kit, and the loop then rings, which ends these cases at 1678 and 1500 ns.
+Copies of these extracted settle decks with ``g1`` and ``pd`` written out, which no committed bench repeats, show the release stepping ``pd`` by -0.30 to -0.35 mV on SKY130 and by -0.14 to -0.22 mV on SG13G2, and ``g1`` 150 to 300 uV from its final value at the release in the 18 cases other than ss_cold at the stretch supply.
+At the stretch supply and ss_cold they show ``g1`` 1.40 mV (SKY130) and 1.06 mV (SG13G2) off at the release, ringing to 2.0 and 3.1 mV off 60 and 150 ns after it.
 
 No other bench misses on the extracted channel where it met on the schematic.
-SKY130 misses compliance at ss_cold and 1.4 V as on the schematic, with the output 144 nA short of full scale under signal, and elsewhere its compliance rises by at most 0.032 V (to 0.496 V at ss_cold and 1.62 V).
-The largest memory error is -66.7 nA at SG13G2 ff_hot with V_M at 1.35 times its value (-57.2 nA on the schematic).
-The first copy of the step leaves at most 1.67 nA in the second (SG13G2 ss_cold and 1.0 V, 0.71 nA on the schematic), and the repeat case reads 1459.2 and 1472.4 nA.
+SKY130 misses compliance at ss_cold and 1.4 V as on the schematic, with the output 191 nA short of full scale under signal, and elsewhere its compliance rises by at most 0.036 V (to 0.504 V at ss_cold with the low passives).
+The memory case of SG13G2 at ff_hot and 1.0 V meets with -97.0 nA where the schematic misses, with less drift (-85.2 against -94.7 nA) and more injection (-11.9 against -5.6 nA).
+The largest memory error is -98.4 nA at SG13G2 ff_hot with V_M at 1.35 times its value (-95.6 nA on the schematic).
+The first copy of the step leaves at most 2.04 nA in the second (SG13G2 ss_cold and 1.0 V, 1.15 nA on the schematic), and the repeat case reads 1440.4 and 1454.0 nA.
 
 Planted faults
 --------------
@@ -1818,8 +2112,8 @@ Each configuration plants the two compliance faults of the specification in the 
      - ``tests/faults/cascode_quarter_w.patch``
      - spec:compliance
      - no
-     - 0.468 to 0.545 V (sf_cold)
-     - 0.371 to 0.428 V (fs_hot)
+     - 0.480 to 0.553 V (sf_cold)
+     - 0.369 to 0.425 V (ss_hot)
    * - cascode_quarter_w_copier
      - ``tests/faults/cascode_quarter_w.patch``
      - spec:copier_compliance
@@ -1827,15 +2121,15 @@ Each configuration plants the two compliance faults of the specification in the 
      - 0.132 to 0.184 V (ss_hot)
      - 0.107 to 0.539 V (ff_hot)
 
-The figures are those of ``signoff run signoff/KIT.toml`` on this change, and each entry's runs are kept in ``build/signoff/KIT/faults/NAME/run``.
-Without a fault the extracted channel gives 0.468 to 0.545 V on SKY130 and 0.371 to 0.428 V on SG13G2 over the corners.
+The figures are those of ``signoff run signoff/KIT.toml`` on commit f4b67e4, and each entry's runs are kept in ``build/signoff/KIT/faults/NAME/run``.
+Without a fault the extracted channel gives 0.484 to 0.557 V on SKY130 and 0.369 to 0.425 V on SG13G2 over the corners.
 
 The gain-stage short leaves T2 off, so the copier holds nothing and the bench reports vdd at every corner.
 The bench probes ``g1`` of the faulted layout, which is why the channel's top cell labels it.
 
 The quarter-width T2 lifts the lowest ``out`` of the channel by 0.008 to 0.016 V on SKY130 and by 0.013 to 0.016 V on SG13G2 on the schematic, to at most 0.180 V on both kits.
 The figure is the largest of the four sides of the compliance bench, and at every corner that side is one that T2 does not set: the high side under signal, and on SG13G2 at ss_cold the low side under signal.
-The extracted figure therefore does not move at any corner on the bench's grid, and T2 is not made smaller to catch the fault (pending rows ``KIT:faults:cascode_quarter_w`` and ``KIT:faults:cascode_quarter_w_copier``).
+The extracted figure therefore moves by at most one step of the bench's grid (4 mV on SKY130, 2.7 mV on SG13G2), and T2 is not made smaller to catch the fault (pending rows ``KIT:faults:cascode_quarter_w`` and ``KIT:faults:cascode_quarter_w_copier``).
 
 Timed on one core with the channel on the schematic, each entry costs one build of the default cells (26 s on SKY130, 18 s on SG13G2) and its faulted check (8 to 21 s at the copier's level, 40 to 64 s at the channel's), so the four add about 210 core-seconds to a full run on SKY130 and 220 on SG13G2.
 
@@ -1887,7 +2181,7 @@ Both rows are stretch rows, because a new draw every run makes each figure scatt
 Figures of the noise bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/KIT.toml`` on the extracted channel, on this change (``build/signoff/KIT/spec/values.csv``).
+From ``signoff run signoff/KIT.toml`` on the extracted channel, on commit f4b67e4 (``build/signoff/KIT/spec/values.csv``).
 Each run draws anew, so the next run gives other figures.
 
 .. list-table:: noise.input_uv by corner (uV rms, the 95 % bound where it decides)
@@ -1897,49 +2191,51 @@ Each run draws anew, so the next run gives other figures.
      - SKY130
      - SG13G2
    * - tt
-     - 297.6
-     - 268.8
+     - 276.0
+     - 158.2
    * - tt_cold
-     - 148.9
-     - 190.1
+     - 251.8
+     - 229.6
    * - tt_hot
-     - 200.5
-     - 225.1
+     - 257.1
+     - 254.3
    * - ss_cold
-     - 255.6
-     - 120.5
+     - 167.6
+     - 287.4
    * - ss_hot
-     - 179.2
-     - 252.7
+     - 250.6
+     - 162.3
    * - ff_cold
-     - 244.0
-     - 250.3
+     - 262.2
+     - 245.8
    * - ff_hot
-     - 250.1
-     - 173.8
+     - 156.9
+     - 260.9
    * - sf_cold
-     - 237.3
-     - 271.4
+     - 229.4
+     - 272.7
    * - sf_hot
-     - 288.5
-     - 117.0
+     - 253.3
+     - 275.7
    * - fs_cold
-     - 250.7
-     - 260.1
+     - 247.3
+     - 258.4
    * - fs_hot
-     - 206.5
-     - 265.3
+     - 260.5
+     - 248.5
 
-At 10 uA stored the estimates lie between 63 and 161 uV over 5 to 12 reads on SKY130 and between 49 and 179 uV over 5 to 18 reads on SG13G2; at 1 uA, 31 to 84 uV on SKY130 and 19 to 113 uV on SG13G2, each from five reads.
-The mean read current at 10 uA is -21.0 to 22.7 nA on SKY130 and -62.8 to -5.5 nA on SG13G2, the memory error of that level.
-On the channel's schematic (the run of the change that added the bench) the bounds were 184 to 294 uV on SKY130 and 170 to 292 uV on SG13G2.
+At 10 uA stored the estimates lie between 66 and 166 uV over 5 to 12 reads on SKY130 and between 46 and 176 uV over 5 to 12 reads on SG13G2; at 1 uA, 26 to 97 uV on SKY130 and 18 to 96 uV on SG13G2, each from five reads.
+The mean read current at 10 uA is -9.0 to 17.1 nA on SKY130 and -102.5 to -7.7 nA on SG13G2, the memory error of that level.
+On the channel's schematic (the run named in Figures) the bounds were 160 to 274 uV on SKY130 and 174 to 285 uV on SG13G2.
 
 Breakdown by device
 ~~~~~~~~~~~~~~~~~~~
 
-``python -m centroidcells.noise --kit KIT --breakdown FOLDER`` runs the same ``.noise`` decks outside signoff at tt and the minimum supply, and integrates each part's contribution from 100 Hz to 1 GHz, once in hold at ``out`` through the read filter and once in copy at ``g1``, the latter taken to the output by gm1 (the output current's change for 1 mV on ``g1`` in hold).
+``python -m centroidcells.noise --kit KIT --breakdown FOLDER`` runs the same ``.noise`` decks outside signoff on the channel's schematic at tt and the minimum supply, and integrates each part's contribution from 100 Hz to 1 GHz, once in hold at ``out`` through the read filter and once in copy at ``g1``, the latter taken to the output by gm1 (the output current's change for 1 mV on ``g1`` in hold).
 Each is divided by the gain at its stored current to refer it to ``pd``.
 Neither is double-sampled, so the flicker of Mg counts in full here, while the read cancels much of it.
+FOLDER must be an absolute path, because ngspice runs each deck in its own folder and includes the header and netlist by the path as given.
+The figures below are from its run on this change.
 
 .. list-table:: noise referred to pd at tt, uV rms (hold at out / copy at g1)
    :header-rows: 1
@@ -1950,37 +2246,37 @@ Neither is double-sampled, so the flicker of Mg counts in full here, while the r
      - SG13G2 1 uA
      - SG13G2 10 uA
    * - Mg
-     - 22.3 / 29.8
-     - 14.7 / 53.9
-     - 29.3 / 37.8
-     - 31.0 / 57.5
+     - 22.4 / 30.1
+     - 14.3 / 53.5
+     - 26.3 / 35.4
+     - 23.8 / 52.8
    * - T1
-     - 40.7 / 52.2
-     - 40.7 / 110.0
-     - 32.1 / 37.1
-     - 40.3 / 56.3
+     - 41.3 / 53.0
+     - 40.7 / 110.1
+     - 32.1 / 37.2
+     - 40.1 / 56.0
    * - T2
-     - 6.5 / 9.7
+     - 6.6 / 9.9
      - 2.0 / 18.1
-     - 2.6 / 4.8
+     - 2.5 / 4.8
      - 1.6 / 8.4
    * - gain stage
-     - 8.0 / 11.5
-     - 10.9 / 25.3
-     - 8.3 / 12.1
-     - 31.6 / 60.1
+     - 8.1 / 11.7
+     - 11.0 / 25.3
+     - 8.3 / 12.2
+     - 31.8 / 60.4
    * - V_M
      - 1.6 / 1.8
      - 4.4 / 4.2
      - 0.0 / 0.0
      - 0.0 / 0.0
    * - Mgc and its bias
-     - 2.5 / 4.2
-     - 3.2 / 13.3
-     - 1.7 / 3.1
-     - 4.0 / 10.2
+     - 3.1 / 5.2
+     - 3.6 / 18.3
+     - 1.8 / 3.5
+     - 3.4 / 9.1
    * - sample switch
-     - 0.0 / 1.3
+     - 0.0 / 1.4
      - 0.0 / 3.7
      - 0.1 / 2.2
      - 0.1 / 4.4
@@ -1990,25 +2286,30 @@ Neither is double-sampled, so the flicker of Mg counts in full here, while the r
      - 1.9 / 0.5
      - 0.6 / 0.6
    * - total
-     - 47.6 / 62.2
-     - 45.0 / 127.2
-     - 44.4 / 54.7
-     - 60.1 / 101.4
+     - 48.3 / 63.0
+     - 45.0 / 127.8
+     - 42.5 / 53.1
+     - 56.6 / 98.7
    * - gain (uS) and gm1 (uS)
-     - 24.5 and 23.5
-     - 105.1 and 188.4
+     - 24.1 and 23.5
+     - 105.1 and 188.8
      - 37.0 and 24.2
-     - 124.6 and 109.8
+     - 125.8 and 110.2
 
-Against the plan's budget (Architecture, Current, noise and error budgets), the sampled noise on ``g1`` is the largest term on both kits, as the plan has it.
-On SG13G2 at 10 uA the gain stage brings 60 uV of it, against the budget's line of about 60 uV for stage and V_M noise, with the stage at 71 to 111 nV/rtHz (pending row ``cells:grgc:noise``); T1 brings 56 uV, where the plan's line for T1 after double sampling is 70 uV, and Mg 58 uV in copy, which the plan did not give a line since its Mg was to be 64 um2 or more (the chosen Mg is 6.4 um2, see Sizing of Mrep and Mg).
-On SKY130 T1 dominates at 10 uA with 110 uV in copy, above the budget's 30 uV line for T1 after double sampling; the bench's transient, which double-samples, gives 23 to 185 uV in all, inside the row.
-The root sum of squares of the two columns is 118 uV on SG13G2 and 135 uV on SKY130 at 10 uA, against the plan's estimates of about 135 uV on SG13G2 and 90 uV on SKY130.
+Against the plan's budget (Architecture, Current, noise and error budgets), the sampled noise on ``g1`` is the largest term on both kits at both levels, as the plan has it.
+On SG13G2 at 10 uA three parts bring nearly equal shares of it.
+The gain stage brings 60 uV, against the budget's line of about 60 uV for stage and V_M noise, with the stage at 71 to 111 nV/rtHz (pending row ``cells:grgc:noise``).
+T1 brings 56 uV, where the plan's line for T1 after double sampling is 70 uV, and Mg brings 53 uV, for which the plan gave no line since its Mg was to be 64 um2 or more (Mg is 14.4 um2 a side, four units of 3/1.2 um, see Sizing of Mrep and Mg).
+On SKY130 T1 dominates at both levels, with 110 uV in copy at 10 uA, above the budget's 30 uV line for T1 after double sampling.
+Mg there is 144.5 um2 a side (four units of 8.5/4.25 um), above the plan's floor, and brings 54 uV in copy at 10 uA.
+The bench's transient, which double-samples, keeps the read inside the row at every corner (Figures of the noise bench).
+The root sum of squares of the two columns at 10 uA is 114 uV on SG13G2 and 135 uV on SKY130, against the plan's estimates of about 135 uV on SG13G2 and 90 uV on SKY130.
 
 Growth of the 1/f part with the hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m centroidcells.noise --kit KIT --growth FOLDER`` (run outside CI, on this change) weights the hold-phase ``.noise`` spectrum of the output current by the double sampling of two reads a hold apart, 2 (1 - cos 2 pi f T), integrates it from 100 Hz and refers it to ``pd`` by the gain.
+``python -m centroidcells.noise --kit KIT --growth FOLDER`` (run outside CI, on this change) takes the hold-phase ``.noise`` spectrum of the output current from the same decks as the breakdown, on the channel's schematic at tt and the minimum supply.
+It weights the spectrum by the double sampling of two reads a hold apart, 2 (1 - cos 2 pi f T), integrates it from 100 Hz and refers it to ``pd`` by the gain.
 It is an estimate from the spectrum, not a transient, and it leaves out the sampled noise on ``g1``, which does not grow with the hold.
 
 .. list-table:: hold-phase noise after double sampling, referred to pd at tt (uV rms)
@@ -2020,29 +2321,29 @@ It is an estimate from the spectrum, not a transient, and it leaves out the samp
      - SG13G2 1 uA
      - SG13G2 10 uA
    * - 100 us
-     - 60.6
-     - 56.9
-     - 54.4
-     - 73.0
+     - 61.5
+     - 56.8
+     - 52.2
+     - 69.0
    * - 1 ms
-     - 60.8
-     - 57.6
-     - 57.6
-     - 77.9
+     - 61.6
+     - 57.5
+     - 55.0
+     - 73.2
    * - 10 ms
-     - 65.7
-     - 61.0
-     - 59.7
-     - 80.0
+     - 66.6
+     - 60.9
+     - 57.3
+     - 75.6
 
-From 100 us to 10 ms the 1/f part lifts the double-sampled hold noise by 8 % on SKY130 and 10 % on SG13G2.
+From 100 us to 10 ms the 1/f part lifts the double-sampled hold noise by 8 % at 1 uA and 7 % at 10 uA on SKY130, and by 10 % at both levels on SG13G2.
 
 Time
 ~~~~
 
 The noise bench is the longest of the channel's benches.
-In the signoff runs of this change on the extracted channel, the SKY130 configuration (``taskset -c 2,3``) took 852 s of wall time, 1484 s of user and 135 s of system time, and the SG13G2 configuration (``taskset -c 0,1``, at the same time) took 1000 s, 1807 s and 74 s, both under the 2700 core-seconds (45 core-minutes) of the plan.
-On the schematic, the CI run of the change that added the bench gave 1163 and 99 s on SKY130 and 1532 and 55 s on SG13G2.
+The signoff runs of commit f4b67e4 on the extracted channel, each with ``-j 2`` and the two at the same time on a machine shared with other runs, took 947 s of wall time on SKY130 and 1118 s on SG13G2.
+The 80 runs of ``gain_low`` cost about a minute of one core a kit (``signoff sim signoff/KIT.toml gain_low`` at tt and ss_cold with ``-j 3`` took 20 s on SKY130 and 25 s on SG13G2).
 CI prints the stage time of each kit's signoff.
 
 Behavioural model
@@ -2098,12 +2399,12 @@ The transfer runs are the generator's own ngspice runs of ``characterisation/tra
 Each holds eight channels at 1, 2, 5 and 10 uA stored and integrates a photocurrent for 10 us from 4 us into the hold, a nominal drop of 25 or 75 mV, and it reads the output 2 us after the integration less the output at 3.9 us.
 The gain bench's own figure is not used, because its output before the integration is taken at 2.05 us, 43 ns after the read gate closes, when the output is still settling.
 On SKY130 at tt and 1 uA stored it reads -149 nA there and -110 nA at 2.099 us, against an injection of -1.4 nA once settled (a copy of the noise run's gain deck with two more measures), so that figure stands about 12 % above the transfer runs.
-Over the eleven corners the law meets the reset levels within 0.29 to 0.89 mV on SKY130 and 1.24 to 1.96 mV on SG13G2, and the transfer runs within 0.46 to 1.65 % and 0.44 to 1.21 %, the largest of each corner being written in the card's file.
+Over the eleven corners the law meets the reset levels within 0.19 to 0.66 mV on SKY130 and 1.04 to 1.85 mV on SG13G2, and the transfer runs within 0.45 to 1.31 % and 0.45 to 1.28 %, the largest of each corner being written in the card's file.
 A law without the mobility term missed the transfer runs by up to 6 % on SKY130.
 The generator reads every log and row before its first run, and a missing or unparsed figure, a row of another netlist or a memory bench log that does not match ``values.csv`` fails it.
 It takes about 90 s a kit on one core.
 
-The cards come from the runs of this layout in ``build/signoff/sky130`` (channel.gds sha256 923537f8fec8) and ``build/signoff/sg13g2`` (60dce87e469f), which the first line of each file names.
+The cards come from the signoff runs of commit f4b67e4 in ``build/signoff/sky130`` (channel.gds sha256 600030203009) and ``build/signoff/sg13g2`` (10e885d7fe9f), which the first line of each file names.
 
 .. list-table:: Parameters at the corners of the comparison (tt, ss_cold, ff_hot)
    :header-rows: 1
@@ -2112,46 +2413,46 @@ The cards come from the runs of this layout in ``build/signoff/sky130`` (channel
      - SKY130
      - SG13G2
    * - ispec (uA)
-     - 15.4, 13.9, 17.0
-     - 1.13, 0.97, 1.42
+     - 15.4, 13.6, 17.2
+     - 1.11, 0.99, 1.36
    * - vth (V)
-     - 1.137, 1.236, 1.049
-     - 0.332, 0.417, 0.245
+     - 1.146, 1.243, 1.059
+     - 0.327, 0.413, 0.240
    * - slope (mV)
-     - 45.0, 35.2, 52.8
-     - 26.8, 21.2, 32.3
+     - 45.1, 35.3, 53.1
+     - 26.9, 21.5, 32.2
    * - theta
-     - 0.984, 1.148, 0.941
-     - 0.032, 0.043, 0.032
+     - 0.966, 1.098, 0.929
+     - 0.027, 0.041, 0.026
    * - ratio
-     - 0.984, 0.989, 0.988
-     - 0.986, 0.968, 0.993
+     - 0.985, 0.988, 0.990
+     - 0.993, 0.982, 0.996
    * - cpd (fF) at cpd_v (V)
-     - 389 at 0.477, 416 at 0.364, 372 at 0.579
-     - 102 at 0.635, 103 at 0.560, 103 at 0.720
+     - 740 at 0.471, 793 at 0.358, 706 at 0.572
+     - 163 at 0.639, 166 at 0.564, 163 at 0.723
    * - cpd_slope (fF/V)
-     - -491, -600, -431
-     - -123, -118, -181
+     - -993, -1217, -872
+     - -290, -290, -364
    * - leakage into pd at 10 and 1 uA stored (pA)
-     - 2.41 and 1.38, 3.02 and 2.13, 3.53 and 2.37
-     - 5.78 and -2.82, 2.69 and 0.16, 25.7 and -16.5
+     - 2.46 and 1.42, 3.07 and 2.18, 3.59 and 2.42
+     - 13.09 and -1.62, 5.75 and 0.72, 43.04 and -15.81
    * - offset at 1 and 10 uA (nA)
-     - -1.39 and -18.6, -2.19 and -18.1, -0.82 and -18.7
-     - -1.73 and -14.0, -1.97 and -11.3, -1.41 and -15.3
+     - -1.41 and -19.7, -2.30 and -18.9, -0.87 and -20.4
+     - -1.70 and -13.2, -1.95 and -11.0, -1.42 and -14.6
    * - droop at 1 and 10 uA (nA/ms)
-     - 15.3 and 148, 19.3 and 170, 44.6 and 381
-     - -7.7 and 52.0, 0.3 and 26.9, -162 and 25.3
+     - 15.0 and 148, 19.4 and 170, 44.4 and 382
+     - -7.8 and 52, 0.2 and 27, -162.1 and 28
    * - tau (ns)
      - 34.5, 29.9, 34.7
-     - 56.1, 67.9, 60.3
+     - 56.0, 67.9, 60.3
    * - rreset (kohm)
-     - 24.9, 659, 5.2
+     - 24.9, 658.9, 5.2
      - 4.6, 49.3, 1.7
    * - rout (Mohm)
-     - 122, 93, 139
-     - 20.0, 16.8, 20.4
+     - 136, 101, 161
+     - 24.4, 20.3, 25.2
    * - knee_low, knee_high (mV)
-     - 57 and 165, 51 and 168, 64 and 167
+     - 57 and 165, 51 and 169, 64 and 168
      - 48 and 135, 38 and 122, 58 and 144
    * - idd (uA)
      - 6.0, 5.9, 6.0
@@ -2175,26 +2476,25 @@ The bench prints each read on both sides, the read-current difference in % of th
      - SG13G2 read
      - SG13G2 memory
    * - tt
-     - 0.90 % (1 uA, 30 mV)
-     - 0.04 nA
-     - 0.88 % (10 uA, 30 mV)
-     - 0.10 nA
+     - 0.91 % (1 uA, 30 mV)
+     - 0.05 nA
+     - 0.92 % (10 uA, 30 mV)
+     - 0.11 nA
    * - ss_cold
-     - 0.73 % (10 uA, 30 mV)
-     - 0.03 nA
-     - 1.40 % (10 uA, 30 mV)
-     - 0.18 nA
-   * - ff_hot
-     - 1.08 % (1 uA, 30 mV)
+     - 0.61 % (10 uA, 30 mV)
+     - 0.01 nA
+     - 1.50 % (10 uA, 30 mV)
      - 0.13 nA
-     - 0.60 % (10 uA, 30 mV)
-     - 0.21 nA
+   * - ff_hot
+     - 1.07 % (1 uA, 30 mV)
+     - 0.10 nA
+     - 0.58 % (10 uA, 30 mV)
+     - 0.38 nA
 
-These come from ``signoff sim build/va_KIT.toml model`` on copies of ``signoff/KIT.toml`` of this change, with the layout of the runs that the cards came from.
-At tt the extracted reads under photocurrent are 578, 1420, 2760 and 5838 nA on SKY130 (the model 583, 1427, 2757 and 5852 nA) and 899, 2268, 3424 and 7344 nA on SG13G2 (894, 2267, 3394 and 7303 nA).
+These come from ``signoff sim signoff/KIT.toml model`` on commit f4b67e4, with the cards refitted from that commit's signoff runs.
+At tt the extracted reads under photocurrent are 540, 1313, 2577 and 5437 nA on SKY130 (the model 545, 1319, 2576 and 5452 nA) and 890, 2242, 3391 and 7289 nA on SG13G2 (885, 2239, 3360 and 7247 nA).
 The memory error is fitted on the same dark read, so its row checks the model's implementation and the split of the drift between ``pd`` and the copier, not a prediction.
 The read current is compared at other drops and a longer integration than those of the fit.
-The comparison took 19 s on SKY130 and 20 s on SG13G2 for the three corners on one core.
 The settling, the reset, the knees, the output resistance and the supply current of the model are not compared with the channel.
 
 ``tests/test_model.py`` compiles ``channel.va`` with OpenVAF and runs the model alone for one read at 10 uA stored with a hand-written card.

@@ -181,7 +181,7 @@ Those runs were made outside the repository, and their figures stand as the revi
        Over a 100 us read gm of Mg turns that into 160 and 410 nA of output at 10 uA, against the 100 nA memory row.
      - A leakage line for pd in the error budget, a characterisation of pd by term at 1 and 10 uA over the corners on both kits, and Mrep and Mg sized by that line and the mismatch share together, with the read kept 100 us after the copy.
      - The pd leakage characterisation on both kits, the memory and compliance benches of the channel at every corner, and the gain bench over 40 samples.
-     - built on the schematic: ``python -m centroidcells.pdleak`` gives the terms (Mg's gate, the reset gate and its junctions) and a transient cross-check within 0.5 %; the sizing study chose four 2/0.8 um units on SG13G2 (spread 63.4 nA at ff_hot, 0.84 % mismatch) and kept 6/3 um on SKY130 (doc/channel.rst); the reset gate's PMOS dummy and diffusions on pd carry as much as Mg's gate; ``tests/test_channel.py`` checks the memory bench's move of pd and its drift against the study at tt
+     - built on the schematic: ``python -m centroidcells.pdleak`` gives the terms (Mg's gate, the reset gate and its junctions) and a transient cross-check within 0.7 %; the sizing study first chose four 2/0.8 um units on SG13G2 (spread 63.4 nA at ff_hot, 0.84 % mismatch) and kept 6/3 um on SKY130, and row G1 then set 3/1.2 um (spread 104.7 nA, over the line) and 8.5/4.25 um (doc/channel.rst); the reset gate's PMOS dummy and diffusions on pd carry as much as Mg's gate; ``tests/test_channel.py`` checks the memory bench's move of pd and its drift against the study at tt
    * - R23
      - A compliance sweep from vss up measures the state left by the visit to vss: at ff_hot on SG13G2 the open sample switch discharges g1 while x is near vss, and the held current returns about 101 nA low, so the value at vdd/2 is no longer the stored one.
        Started at vdd/2 instead, the figure sticks near vdd/2, which is the copier's 0.539 V.
@@ -200,6 +200,11 @@ Those runs were made outside the repository, and their figures stand as the revi
      - The noise row at each corner is judged from about ten reads, on the 95 % upper bound of their standard deviation (the printed figure); the long records and the static case run at tt for the two self-checks.
      - The noise bench's core-seconds under ``taskset -c 0,1``, printed by CI, and a test of the bound on a stand-in of known spread.
      - built on the schematic: the reads stop at the first of 5, 8, 12, 18 and 27 where the bound decides the row, inside one transient; the trnoise step is a power of two (2^-22 s on SG13G2, 2^-23 s on SKY130), since steps that are not put the breakpoints of the sources attoseconds apart and multiply the run by 6.7; ``tests/test_noise.py`` checks the bound over ten reads against its table value and the chance of a pass at the limit; the SG13G2 configuration took 2547 core-seconds with the bench (doc/channel.rst)
+   * - G1
+     - At 1 uA stored Mrep and Mg run in weak inversion, and the gain mismatch was 1.86 % on SKY130 and 2.16 % on SG13G2 at ff_cold.
+     - Units of 8.5/4.25 and 3/1.2 um.
+     - Own row ``gain_mismatch_low``.
+     - built: 0.99 and 1.25 %
 
 The copier's rows are covered by the copier benches (doc/copier.rst); R2 stays open as a fault that is not caught, and D8's copy-phase ``.noise`` run is the noise bench's, with the NMOS switch kept.
 

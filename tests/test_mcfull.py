@@ -67,3 +67,28 @@ def test_a_missing_bench_fails_the_command(tmp_path, capsys):
     assert mcfull.main(["--kit", "sg13g2", "--build", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "sg13g2.sim.gain/spec/values.csv not found" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_the_summaries_own_folder_does_not_mark_the_commit(tmp_path):
+    import subprocess
+
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "mc_full_sky130.csv").write_text("old\n")
+    (tmp_path / "kept.txt").write_text("kept\n")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "start")
+    (tmp_path / "out" / "mc_full_sky130.csv").write_text("new\n")
+    plain = mcfull.commit(tmp_path, tmp_path / "out")
+    assert not plain.endswith("+changes")
+    assert mcfull.commit(tmp_path).endswith("+changes")
+    (tmp_path / "kept.txt").write_text("changed\n")
+    assert mcfull.commit(tmp_path, tmp_path / "out").endswith("+changes")
+
+
+def test_a_folder_outside_git_fails(tmp_path):
+    with pytest.raises(SummaryError, match="git"):
+        mcfull.commit(tmp_path, tmp_path / "out")
