@@ -17,7 +17,15 @@ voutsup outsup 0 pwl(0 {vdd/2} {{ signal_settle_end }} {vdd/2} {{ signal_down_en
 {{ macros.regulated("sdown", signal_share, full_scale, signal_window) }}
 {{ macros.regulated("sup", signal_share, full_scale, signal_window) }}
 
-* held output resistance: a fifth channel in hold with pd and g1 held where the down channel left them
+* held output resistance as on the chip, pd and g1 floating: one channel's out is stepped by {{ rout_step }} V either
+* side of vdd/2 in hold, and a twin's is not, so that the drift both share over the hold drops out; the steps are ramps
+* at the sweeps' slope, because an edge of a few ns on the ideal source rings for microseconds under the trapezoidal rule
+{{ macros.channel("rstep", full_scale, ibias, photodiode) }}
+{{ macros.channel("rtwin", full_scale, ibias, photodiode) }}
+voutrstep outrstep 0 pwl(0 {vdd/2} {{ rout_up }} {vdd/2} {{ rout_up_end }} {vdd/2+{{ rout_step }}} {{ rout_down }} {vdd/2+{{ rout_step }}} {{ rout_down_end }} {vdd/2-{{ rout_step }}})
+voutrtwin outrtwin 0 dc {vdd/2}
+
+* the same with pd and g1 held where the down channel left them, which leaves out the coupling of out to g1
 ibiasr ibiasr 0 dc {{ ibias }}
 isetr isetr 0 dc {{ full_scale }}
 voutr outr 0 dc {vdd/2} ac 1
@@ -83,6 +91,36 @@ if headroom <= {{ limit }}
   let pass = 1
 end
 echo "pass = $&pass"
+meas tran step_base find i(voutrstep) at={{ rout_base_read }}
+meas tran twin_base find i(voutrtwin) at={{ rout_base_read }}
+meas tran step_up find i(voutrstep) at={{ rout_up_read }}
+meas tran twin_up find i(voutrtwin) at={{ rout_up_read }}
+meas tran step_down find i(voutrstep) at={{ rout_down_read }}
+meas tran twin_down find i(voutrtwin) at={{ rout_down_read }}
+* out {{ rout_step }} V higher takes {{ rout_step }} V / rout off the current out of the cell, and lower adds it
+* each side is taken from the difference before the first ramp, which holds the two cells' own mismatch
+let shift_up = (twin_up - step_up) - (twin_base - step_base)
+let shift_down = (step_down - twin_down) - (step_base - twin_base)
+* under 0.1 nS the shifts are within the simulator's current tolerance, so the figure stops at 10 Gohm there rather
+* than take the sign of that noise or divide by zero
+let conductance_both = (shift_up + shift_down) / (2 * {{ rout_step }})
+let conductance_up = shift_up / {{ rout_step }}
+let conductance_down = shift_down / {{ rout_step }}
+if abs(conductance_both) < 1e-10
+  let conductance_both = 1e-10
+end
+if abs(conductance_up) < 1e-10
+  let conductance_up = 1e-10
+end
+if abs(conductance_down) < 1e-10
+  let conductance_down = 1e-10
+end
+let rout_both = 1 / conductance_both / 1e6
+let rout_up = 1 / conductance_up / 1e6
+let rout_down = 1 / conductance_down / 1e6
+echo "rout_mohm = $&rout_both"
+echo "rout_up_mohm = $&rout_up"
+echo "rout_down_mohm = $&rout_down"
 meas tran stored_pd find v(pddown) at={{ settle_end }}
 meas tran stored_g1 find v(xdown.xcopier.g1) at={{ settle_end }}
 alter vpdr dc = $&stored_pd
@@ -91,7 +129,7 @@ ac dec 5 1 10
 let conductance = mag(i(voutr))
 meas ac output find conductance at=1
 let rout = 1 / output / 1e6
-echo "rout_mohm = $&rout"
+echo "rout_forced_mohm = $&rout"
 quit
 .endc
 .end

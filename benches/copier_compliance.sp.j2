@@ -14,7 +14,21 @@ vread read 0 pwl(0 {vdd/2} {{ settle_end }} {vdd/2} {{ down_end }} 0 {{ up_end }
 shold read x hold 0 holdswitch
 Xdut x cp cpb ibias vdd 0 copier
 
-* held output resistance: a second copier in hold with g1 held where the first one stored it
+* held output resistance as on the chip, g1 floating: one copier's x is stepped by {{ rout_step }} V either side of
+* vdd/2 in hold, and a twin's is not, so that the drift both share over the hold drops out; the steps are ramps at the
+* sweep's slope, because an edge of a few ns on the ideal source rings for microseconds under the trapezoidal rule
+ibiasrstep ibiasrstep 0 dc {{ ibias }}
+iinrstep vdd xrstep dc {{ current }}
+vreadrstep readrstep 0 pwl(0 {vdd/2} {{ rout_up }} {vdd/2} {{ rout_up_end }} {vdd/2+{{ rout_step }}} {{ rout_down }} {vdd/2+{{ rout_step }}} {{ rout_down_end }} {vdd/2-{{ rout_step }}})
+sholdrstep readrstep xrstep hold 0 holdswitch
+Xrstep xrstep cp cpb ibiasrstep vdd 0 copier
+ibiasrtwin ibiasrtwin 0 dc {{ ibias }}
+iinrtwin vdd xrtwin dc {{ current }}
+vreadrtwin readrtwin 0 dc {vdd/2}
+sholdrtwin readrtwin xrtwin hold 0 holdswitch
+Xrtwin xrtwin cp cpb ibiasrtwin vdd 0 copier
+
+* the same with g1 held where the first copier stored it, which leaves out the coupling of x to g1
 ibiasr ibiasr 0 dc {{ ibias }}
 vxr xr 0 dc {vdd/2} ac 1
 vcpr cpr 0 dc 0
@@ -43,6 +57,37 @@ if abs(middle) > {{ window }}
   let headroom = top
 end
 echo "headroom_v = $&headroom"
+* the current of a read source is the held current with its sign turned
+meas tran step_base find i(vreadrstep) at={{ rout_base_read }}
+meas tran twin_base find i(vreadrtwin) at={{ rout_base_read }}
+meas tran step_up find i(vreadrstep) at={{ rout_up_read }}
+meas tran twin_up find i(vreadrtwin) at={{ rout_up_read }}
+meas tran step_down find i(vreadrstep) at={{ rout_down_read }}
+meas tran twin_down find i(vreadrtwin) at={{ rout_down_read }}
+* x {{ rout_step }} V higher draws {{ rout_step }} V / rout more into the copier, and lower draws less
+* each side is taken from the difference before the first ramp, which holds the two cells' own mismatch
+let shift_up = (twin_up - step_up) - (twin_base - step_base)
+let shift_down = (step_down - twin_down) - (step_base - twin_base)
+* under 0.1 nS the shifts are within the simulator's current tolerance, so the figure stops at 10 Gohm there rather
+* than take the sign of that noise or divide by zero
+let conductance_both = (shift_up + shift_down) / (2 * {{ rout_step }})
+let conductance_up = shift_up / {{ rout_step }}
+let conductance_down = shift_down / {{ rout_step }}
+if abs(conductance_both) < 1e-10
+  let conductance_both = 1e-10
+end
+if abs(conductance_up) < 1e-10
+  let conductance_up = 1e-10
+end
+if abs(conductance_down) < 1e-10
+  let conductance_down = 1e-10
+end
+let rout_both = 1 / conductance_both / 1e6
+let rout_up = 1 / conductance_up / 1e6
+let rout_down = 1 / conductance_down / 1e6
+echo "rout_mohm = $&rout_both"
+echo "rout_up_mohm = $&rout_up"
+echo "rout_down_mohm = $&rout_down"
 meas tran stored find v(xdut.g1) at={{ settle_end }}
 set stored_g1 = $&stored
 let error = middle * 1e9
@@ -54,7 +99,7 @@ ac dec 5 1 10
 let conductance = mag(i(vxr))
 meas ac output find conductance at=1
 let rout = 1 / output / 1e6
-echo "rout_mohm = $&rout"
+echo "rout_forced_mohm = $&rout"
 quit
 .endc
 .end

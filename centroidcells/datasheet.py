@@ -71,7 +71,11 @@ CHANNEL_TEXT = (
     "double sampling. The photodiode integrates onto ``pd``, the PMOS transconductor Mg turns ``pd`` into a current, "
     "and the copier stores that current right after the reset, so in hold the current leaving ``out`` is the "
     "present current of Mg less the stored one. The reset level, the offset of Mg and the copier's own mismatch "
-    "cancel. The design, the phases and the benches are described in doc/channel.rst.")
+    "cancel. Discard the first frame after power-up, because the gain stage may not have settled by the end of its "
+    "copy. The design, the phases and the benches are described in doc/channel.rst.")
+
+SUPPLY_NOTE = ("The supply current is given with the output at full scale. Beyond full scale it grows with the output "
+               "current, which the channel does not limit.")
 
 PORTS = {
     "vdd": ("supply", "positive supply"),
@@ -806,6 +810,7 @@ def channel_page(kit, config, run, figures, pending, mc, measured, commit, chang
               "positive where the row is met, and the percentage is taken of the limit. Stretch rows are printed "
               "and gate nothing.", ""]
     lines += figure_lines(rows)
+    lines += [SUPPLY_NOTE, ""]
 
     lines += heading("Pending rows", "-")
     lines += pending_lines(pending, kit)

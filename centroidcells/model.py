@@ -126,6 +126,9 @@ def characterisation(kit, run, corner, vdd):
         raise ModelError(f"{spec / 'values.csv'}: no single row supply_current at {corner}")
     compliance = log_figures(spec / "compliance" / corner / "run.log",
                              ["low_out_v", "high_signal_v", "rout_mohm"])
+    if not compliance["rout_mohm"] > 0:
+        raise ModelError(f"{spec / 'compliance' / corner / 'run.log'}: rout_mohm {compliance['rout_mohm']:g} is not "
+                         f"a positive resistance, which the card's rout needs")
     settle = log_figures(spec / "copier_settle" / corner / "run.log", ["settle_ns"])
     tgate = log_figures(spec / "tgate" / corner / "run.log", ["ron_kohm"])
     return {

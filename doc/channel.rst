@@ -6,9 +6,12 @@ The photodiode integrates onto ``pd``, which the reset gate ties to the reset le
 The PMOS transconductor Mg has its gate on ``pd`` and its drain on the cascode Mgc, whose drain ``x`` is the copier's input.
 Right after the reset is released the copier stores the drain current of Mg, and in hold it sinks that stored current, so the current leaving ``out`` through the read gate is the present current of Mg less the stored one.
 The reset level, the reset charge, the offset of Mg and the copier's own mismatch cancel, and what remains is the copier's sampling noise, its charge injection and whatever current reaches ``pd`` or ``g1`` during the read.
+Mg's source is vdd and ``pd`` floats against vss, so a change of vdd between the copy and the read is read as the same change of ``pd``.
 
 The reset level is set by Mrep, a diode-connected PMOS on ``iset`` that carries the programming current of 1 to 10 uA.
-Mrep and Mg are the two sides of one common-centroid PMOS pair (``matched_pair`` with its n-well on vdd), so at reset Mg carries ``iset`` at every corner, and that is the current the copier stores.
+Mrep and Mg are the two sides of one common-centroid PMOS pair (``matched_pair`` with its n-well on vdd), so at reset Mg carries ``iset`` at every corner once ``pd`` has settled, and that is the current the copier stores.
+At 1 uA a 1 us reset does not fully restore ``pd`` after a frame that discharged it far, and the next read's gain is then several percent high.
+A longer reset removes this lag.
 Mgc takes its gate from ``vcasp``, which a long PMOS diode (Mcb) holds at vdd less its gate drive at 1 uA.
 That current is a copy of ``ibias`` made by one PMOS unit (Mpb) on the gate of the copier's own bias diode, turned round by an NMOS mirror.
 The reset switch is the kit's transmission gate, because on SG13G2 an NMOS alone cannot restore ``pd`` at a reset level of 0.8 V (review row R5).
@@ -118,6 +121,8 @@ Clocks swing from vss to vdd with 2 ns edges and do not overlap.
      - 0
      - 1
      - 100 us after the end of the copy phase (102 us)
+
+Discard the first frame after power-up, because the gain stage may not have settled by the end of its copy.
 
 Layout
 ------
@@ -1440,8 +1445,8 @@ Every bench renders from a template under ``benches/`` for both kits, with the p
      - settle_ns, band_uv
      - a read at 1 uA, then the next with iset stepped to 10 uA as its reset begins; the time from that edge until ``g1`` stays within the band that 10 nA more of iset moves it by
    * - compliance (rout)
-     - rout_mohm
-     - a fifth channel in hold with ``pd`` and ``g1`` held where the down channel left them, AC at vdd/2
+     - rout_mohm, rout_up_mohm, rout_down_mohm, rout_forced_mohm
+     - two more channels with 10 uA stored and ``pd`` and ``g1`` floating in hold, as on the chip; the ``out`` of one is ramped 0.1 V (SKY130) or 0.05 V (SG13G2) above vdd/2 from 4 to 6.5 us and then as far below it from 14 to 19 us, that of its twin stays at vdd/2, and rout_mohm is twice the step over the change of the difference of their output currents from 13.5 to 26 us, 7 us after each ramp; rout_up_mohm and rout_down_mohm take each side from the difference at 3.9 us; rout_forced_mohm is a fifth channel in hold with ``pd`` and ``g1`` held where the down channel left them, AC at vdd/2, which leaves out the coupling of ``out`` into ``g1`` and ``pd``
 
 The full-scale integration drives ``pd`` with a photocurrent of 0.1 times the output's shortfall from 10 uA, so the output rises to full scale with a time constant of about 0.6 us and no overshoot.
 The read of the memory bench is the output current at 102 us, 100 us after the end of the copy, through the filter.
@@ -1538,6 +1543,9 @@ Every binding row is met on both kits, the own row ``gain_mismatch_low`` with th
      -
      - 16,747 um2
      -
+
+The supply current is given with the output at full scale.
+Beyond full scale it grows with the output current, which the channel does not limit.
 
 Against the layout with 6/3 um (SKY130) and 2/0.8 um (SG13G2) units of Mrep and Mg (the signoff runs of commit 99ee9b0), the gain mismatch at 1 uA fell from 1.86 and 2.16 % at ff_cold (``signoff sim signoff/KIT.toml gain_low`` on commit 4746bb9), and the gain at 10 uA kept its gm, so the noise stays as it was.
 The larger gate current of Mg on ``pd`` raises the SG13G2 memory error from 56.6 nA (sf_hot) to 83.7 nA (ff_hot), the cost of the longer units (Sizing of Mrep and Mg), and the SKY130 compliance moves from 0.549 to 0.557 V and its area from 18,195 to 19,885 um2.

@@ -94,7 +94,9 @@ Three benches run on the extracted copier at every corner, with the input curren
    * - compliance.headroom_v
      - 10 uA stored, then ``x`` ramped in hold from vdd/2 down to vss in 20 us and up to vdd in 40 us; the larger of the lowest ``x`` and vdd less the highest ``x`` at which the held current stays within 100 nA of its value at vdd/2, or vdd when that value is more than 100 nA from 10 uA
    * - compliance.rout_mohm
-     - small-signal resistance at ``x`` = vdd/2 of a second copier in hold whose ``g1`` is held where the first one stored it
+     - two more copiers store 10 uA, each on a bias source of its own, and in hold with ``g1`` floating the ``x`` of one is ramped 0.1 V (SKY130) or 0.05 V (SG13G2) above vdd/2 from 4 to 6.5 us and then as far below it from 14 to 19 us, while that of its twin stays at vdd/2; twice the step over the change of the difference of their held currents from 13.5 to 26 us (``rout_up_mohm`` and ``rout_down_mohm`` give each side alone, from the difference at 3.9 us)
+   * - compliance.rout_forced_mohm
+     - small-signal resistance at ``x`` = vdd/2 of a copier in hold whose ``g1`` is held where the first one stored it, which leaves out the coupling of ``x`` into ``g1``
    * - settle.settle_ns
      - after a copy of 1 uA, the stored current steps to 10 uA at the start of the next copy phase; the time until ``g1`` stays within the band by which a 10 nA change of the input moves it, read against a second copier fed 10.01 uA
 

@@ -205,6 +205,11 @@ Those runs were made outside the repository, and their figures stand as the revi
      - Units of 8.5/4.25 and 3/1.2 um.
      - Own row ``gain_mismatch_low``.
      - built: 0.99 and 1.25 %
+   * - G2
+     - (review of the floating bench) A 2 ns step rang under the trapezoidal rule, the added copiers shared one bias, and 0.1 V reached the SG13G2 knee.
+     - Ramps, 7 us reads, own bias, 0.05 V.
+     - Stand-in tests.
+     - built
 
 The copier's rows are covered by the copier benches (doc/copier.rst); R2 stays open as a fault that is not caught, and D8's copy-phase ``.noise`` run is the noise bench's, with the NMOS switch kept.
 

@@ -9,7 +9,7 @@ from centroidcells.sim import SimulationError, figures, run_deck
 CASES = Path(__file__).parent / "cases"
 VDD = {"sky130": 1.62, "sg13g2": 1.08}
 STANDIN = {"gm": 100e-6, "top": 0.02, "bottom": 0.03, "slope": 0.0, "offset": 0.0, "rout": 1e12,
-           "rcopy": 1e3, "quiescent": 0.0, "sag": 0.0}
+           "rcopy": 1e3, "quiescent": 0.0, "sag": 0.0, "couple": 1e-21}
 
 
 def run(kit, bench, tmp_path, names, **params):
@@ -91,9 +91,23 @@ def test_compliance_of_a_channel_without_gain_is_vdd(kit, tmp_path):
     assert found["headroom_v"] == pytest.approx(VDD[kit.name], abs=1e-6)
 
 
-def test_held_output_resistance(kit, tmp_path):
-    found = run(kit, "compliance", tmp_path, ["rout_mohm"], rout=80e6)
-    assert found["rout_mohm"] == pytest.approx(80, rel=0.01)
+@pytest.mark.parametrize("rout", [80e6, -80e6])
+def test_held_output_resistance_keeps_its_sense(kit, tmp_path, rout):
+    names = ["rout_mohm", "rout_up_mohm", "rout_down_mohm"]
+    found = run(kit, "compliance", tmp_path, names + ["rout_forced_mohm"], rout=rout)
+    for name in names:
+        assert found[name] == pytest.approx(rout / 1e6, rel=0.01), name
+    # the forced figure is the magnitude of the AC conductance
+    assert found["rout_forced_mohm"] == pytest.approx(abs(rout) / 1e6, rel=0.01)
+
+
+def test_held_output_resistance_counts_the_coupling_into_g1(kit, tmp_path):
+    # 40 fF from out onto the 2 pF of g1 moves the held current by 10 uA/V times 40/2040 of the step, a conductance
+    # of 196 nS beside the 12.5 nS of 80 Mohm; holding g1 leaves it out
+    found = run(kit, "compliance", tmp_path, ["rout_mohm", "rout_forced_mohm"], rout=80e6, couple=40e-15)
+    coupled = 1e-5 * 40e-15 / (40e-15 + 2e-12)
+    assert found["rout_mohm"] == pytest.approx(1e-6 / (1 / 80e6 + coupled), rel=0.02)
+    assert found["rout_forced_mohm"] == pytest.approx(80, rel=0.01)
 
 
 # supply, gain and settling
@@ -137,3 +151,15 @@ def test_bench_without_its_cell_fails(kit, tmp_path, bench):
     body = benches.render(kit, bench).split("\n", 1)[1]
     with pytest.raises(SimulationError):
         run_deck(kit, f"* no channel\n.param vdd={VDD[kit.name]}\n" + body, tmp_path)
+
+
+def test_held_output_resistance_without_output_conductance_stays_finite(kit, tmp_path):
+    found = run(kit, "compliance", tmp_path, ["rout_mohm", "rout_up_mohm", "rout_down_mohm"], rout=1e30)
+    # 10 Gohm, where the shifts reach the simulator's current tolerance
+    assert all(value == pytest.approx(1e4) for value in found.values())
+
+
+def test_held_output_resistance_just_inside_its_floor(kit, tmp_path):
+    # 8 Gohm is 0.125 nS, just above the 0.1 nS where the figure stops
+    found = run(kit, "compliance", tmp_path, ["rout_mohm"], rout=8e9)
+    assert found["rout_mohm"] == pytest.approx(8e3, rel=0.1)

@@ -8,6 +8,8 @@ from centroidcells.sim import SimulationError, figures, run_deck
 
 CASES = Path(__file__).parent / "cases"
 VDD = {"sky130": 1.62, "sg13g2": 1.08}
+# the stand-ins pass no current at x = 0, so Newton is started near their copy voltage, for every copier of the bench
+START = ".nodeset v(x)=0.5 v(xdut.g1)=0.5 v(xrstep)=0.5 v(xrstep.g1)=0.5 v(xrtwin)=0.5 v(xrtwin.g1)=0.5\n"
 
 
 def run(kit, bench, stand_in, tmp_path, names, start=""):
@@ -56,9 +58,8 @@ def test_unknown_locked_row_fails(kit):
     ("copier_knee_top.spice", 0.092, 0.138),
 ])
 def test_compliance_takes_the_larger_side(kit, tmp_path, stand_in, low, high):
-    # the stand-in has no current at x = 0, so Newton is started near its copy voltage
     found = run(kit, "copier_compliance", stand_in, tmp_path, ["headroom_v", "low_x_v", "high_side_v", "held_error_na"],
-                ".nodeset v(x)=0.5 v(xdut.g1)=0.5\n")
+                START)
     assert found["low_x_v"] == pytest.approx(low, abs=0.006)
     assert found["high_side_v"] == pytest.approx(high, abs=0.006)
     assert found["headroom_v"] == pytest.approx(max(low, high), abs=0.006)
@@ -66,9 +67,29 @@ def test_compliance_takes_the_larger_side(kit, tmp_path, stand_in, low, high):
 
 
 def test_compliance_of_a_copier_that_holds_nothing_is_vdd(kit, tmp_path):
-    found = run(kit, "copier_compliance", "copier_empty.spice", tmp_path, ["headroom_v", "held_error_na"])
+    found = run(kit, "copier_compliance", "copier_empty.spice", tmp_path, ["headroom_v", "held_error_na"], START)
     assert found["held_error_na"] == pytest.approx(-10000, rel=0.01)
     assert found["headroom_v"] == pytest.approx(VDD[kit.name], abs=1e-6)
+
+
+@pytest.mark.parametrize("rout", [100e6, -100e6])
+def test_held_output_resistance_keeps_its_sense(kit, tmp_path, rout):
+    names = ["rout_mohm", "rout_up_mohm", "rout_down_mohm"]
+    found = run(kit, "copier_compliance", "copier_rout.spice", tmp_path, names + ["rout_forced_mohm"],
+                f".param rout={rout:g} couple=1e-21\n")
+    for name in names:
+        assert found[name] == pytest.approx(rout / 1e6, rel=0.01), name
+    assert found["rout_forced_mohm"] == pytest.approx(abs(rout) / 1e6, rel=0.01)
+
+
+def test_held_output_resistance_counts_the_coupling_into_g1(kit, tmp_path):
+    # 20 fF from x onto the 2 pF of g1 moves the held current by 10 uA/V times 20/2020 of the step, 99 nS beside
+    # the 10 nS of 100 Mohm; holding g1 leaves it out
+    found = run(kit, "copier_compliance", "copier_rout.spice", tmp_path, ["rout_mohm", "rout_forced_mohm"],
+                ".param rout=100e6 couple=20e-15\n")
+    coupled = 1e-5 * 20e-15 / (20e-15 + 2e-12)
+    assert found["rout_mohm"] == pytest.approx(1e-6 / (1 / 100e6 + coupled), rel=0.02)
+    assert found["rout_forced_mohm"] == pytest.approx(100, rel=0.01)
 
 
 def test_settling_of_a_first_order_copy(kit, tmp_path):
@@ -82,3 +103,13 @@ def test_settling_of_a_first_order_copy(kit, tmp_path):
 def test_bench_without_its_cell_fails(kit, tmp_path, bench):
     with pytest.raises(SimulationError):
         run(kit, bench, None, tmp_path, ["pass"])
+
+
+@pytest.mark.parametrize("bench", ["copier_memory", "copier_compliance", "copier_settle"])
+def test_every_copier_has_a_bias_source_of_its_own(kit, bench):
+    lines = [line.split() for line in benches.render(kit, bench).splitlines()]
+    copiers = [words for words in lines if words and words[0].lower().startswith("x") and words[-1] == "copier"]
+    biases = [words[4] for words in copiers]
+    assert len(biases) == len(set(biases)), biases
+    sources = {words[1] for words in lines if words and words[0].lower().startswith("i") and words[2] == "0"}
+    assert set(biases) <= sources

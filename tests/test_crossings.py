@@ -14,7 +14,7 @@ LOW = {"sky130": 1.4, "sg13g2": 1.0}
 MINIMUM = {"sky130": 1.62, "sg13g2": 1.08}
 CROSSED = {"sky130": ("low", "high"), "sg13g2": ("bcs", "wcs")}
 STANDIN = {"gm": 100e-6, "top": 0.02, "bottom": 0.03, "slope": 0.0, "offset": 0.0, "rout": 1e12,
-           "rcopy": 1e3, "quiescent": 0.0, "sag": 0.0}
+           "rcopy": 1e3, "quiescent": 0.0, "sag": 0.0, "couple": 1e-21}
 
 
 def standin(kit, bench, tmp_path, **params):

@@ -26,7 +26,7 @@ def memory_log(error_na=7.5):
     return "\n".join(lines + [f"error_na = {error_na:g}", "pass = 1", "ngspice-45 done"]) + "\n"
 
 
-def fake_run(root, values=None, memory=None, corners=("tt",)):
+def fake_run(root, values=None, memory=None, corners=("tt",), rout=120):
     """The files of a signoff run that the fit reads, with made-up figures."""
     spec = root / "spec"
     spec.mkdir(parents=True)
@@ -39,7 +39,7 @@ def fake_run(root, values=None, memory=None, corners=("tt",)):
     for corner in corners:
         logs = {
             "memory": memory or memory_log(),
-            "compliance": "low_out_v = 0.15\nhigh_signal_v = 0.49\nrout_mohm = 120\n",
+            "compliance": f"low_out_v = 0.15\nhigh_signal_v = 0.49\nrout_mohm = {rout}\n",
             "copier_settle": "band_uv = 50\nsettle_ns = 235\n",
             "tgate": "ron_kohm = 25\nworst_v = 0.86\n",
         }
@@ -64,6 +64,12 @@ def test_a_run_is_read_in_its_units(tmp_path, sky130):
     assert data["supply"] == pytest.approx(36.9e-6)
     assert data["rout"] == pytest.approx(120e6)
     assert data["settle"] == pytest.approx(235e-9)
+
+
+@pytest.mark.parametrize("rout", [-20, 0])
+def test_a_held_output_resistance_that_is_not_positive_fails(tmp_path, sky130, rout):
+    with pytest.raises(model.ModelError, match="rout_mohm"):
+        model.characterisation(sky130, fake_run(tmp_path, rout=rout), "tt", 1.62)
 
 
 @pytest.mark.parametrize("row", ["memory_error", "supply_current"])
