@@ -1515,10 +1515,10 @@ Every binding row is met on both kits, the own row ``gain_mismatch_low`` with th
      - 1.0, 1.0
    * - output_resistance (stretch)
      - 50 Mohm
-     - 81.3 Mohm (sf_cold)
-     - 82.3 Mohm (sf_cold)
-     - 20.3 Mohm (ss_cold), missed
-     - 20.3 Mohm (ss_cold), missed
+     - 17.8 Mohm (ff_cold), missed
+     - 56.6 Mohm (sf_cold)
+     - 15.4 Mohm (sf_cold), missed
+     - 19.1 Mohm (ss_cold), missed
    * - settling (stretch)
      - 1000 ns
      - 1020 ns (ss_hot), missed
@@ -1543,6 +1543,10 @@ Every binding row is met on both kits, the own row ``gain_mismatch_low`` with th
      -
      - 16,747 um2
      -
+
+The output resistance is held with ``g1`` and ``pd`` floating, as on the chip, from the signoff runs and the schematic runs (``signoff sim ... compliance copier_compliance --schematic``) of commit d0c3434, whose other rows repeat the figures above except the noise, which draws anew.
+With ``g1`` and ``pd`` held by sources (``rout_forced_mohm``) the extracted channel gives 81.3 to 166.1 Mohm on SKY130 and 20.3 to 25.2 Mohm on SG13G2.
+The output couples into ``g1`` through the wiring and the open sample switch, and the held current follows it through gm1; on the schematic, without the wiring, SKY130 keeps 56.6 to 121.2 Mohm.
 
 The supply current is given with the output at full scale.
 Beyond full scale it grows with the output current, which the channel does not limit.
@@ -2412,7 +2416,7 @@ A law without the mobility term missed the transfer runs by up to 6 % on SKY130.
 The generator reads every log and row before its first run, and a missing or unparsed figure, a row of another netlist or a memory bench log that does not match ``values.csv`` fails it.
 It takes about 90 s a kit on one core.
 
-The cards come from the signoff runs of commit f4b67e4 in ``build/signoff/sky130`` (channel.gds sha256 600030203009) and ``build/signoff/sg13g2`` (10e885d7fe9f), which the first line of each file names.
+The cards come from the signoff runs of commit d0c3434 in ``build/signoff/sky130`` (channel.gds sha256 b47f72dd7b30) and ``build/signoff/sg13g2`` (23b1662dfd05), which the first line of each file names, and their ``rout`` is the held output resistance with ``g1`` and ``pd`` floating.
 
 .. list-table:: Parameters at the corners of the comparison (tt, ss_cold, ff_hot)
    :header-rows: 1
@@ -2457,8 +2461,8 @@ The cards come from the signoff runs of commit f4b67e4 in ``build/signoff/sky130
      - 24.9, 658.9, 5.2
      - 4.6, 49.3, 1.7
    * - rout (Mohm)
-     - 136, 101, 161
-     - 24.4, 20.3, 25.2
+     - 23.2, 20.3, 24.6
+     - 17.9, 15.6, 17.8
    * - knee_low, knee_high (mV)
      - 57 and 165, 51 and 169, 64 and 168
      - 48 and 135, 38 and 122, 58 and 144

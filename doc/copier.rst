@@ -106,8 +106,8 @@ The held output resistance (50 Mohm), the settling time (1000 ns) and the memory
 Figures
 -------
 
-The tables give the extracted figures of ``signoff run signoff/KIT.toml`` on the commit that adds this page.
-The binding rows come from ``build/signoff/KIT/spec/values.csv`` and the injection and drift from the memory bench's printout in the same run.
+The tables give the extracted figures of ``signoff run signoff/KIT.toml`` on commit d0c3434.
+The binding rows come from ``build/signoff/KIT/spec/values.csv``, and the injection, the drift and the held resistance with ``g1`` held from the benches' printout in the same run.
 
 SKY130 at 1.62 V:
 
@@ -119,83 +119,95 @@ SKY130 at 1.62 V:
      - injection spread (nA)
      - largest drift (nA)
      - compliance (V)
-     - held resistance (Gohm)
+     - held resistance, g1 floating (Mohm)
+     - held resistance, g1 held (Gohm)
      - settling (ns)
    * - tt
-     - 2.4
-     - 10.8
+     - 4.6
+     - 8.6
      - 14.7
      - 0.148
+     - 33.4
      - 191
-     - 237
+     - 235
    * - tt_cold
-     - 0.1
-     - 16.3
-     - 18.4
+     - 2.9
+     - 13.4
+     - 18.3
      - 0.128
-     - 188
-     - 285
+     - 28.6
+     - 189
+     - 283
    * - tt_hot
-     - 22.9
-     - 7.5
-     - 34.3
+     - 24.5
+     - 5.9
+     - 34.2
      - 0.168
+     - 38.0
      - 188
-     - 277
+     - 275
    * - ss_cold
-     - 0.6
-     - 15.4
-     - 17.0
-     - 0.128
+     - 2.4
+     - 12.6
+     - 16.9
+     - 0.132
+     - 31.6
      - 196
-     - 206
+     - 204
    * - ss_hot
-     - 18.9
-     - 8.8
+     - 20.5
+     - 7.2
      - 31.2
      - 0.172
+     - 42.0
      - 195
-     - 319
+     - 317
    * - ff_cold
-     - 3.3
-     - 14.4
+     - 6.3
+     - 11.4
      - 19.9
      - 0.124
+     - 25.7
      - 181
-     - 277
+     - 273
    * - ff_hot
-     - 27.6
-     - 5.8
-     - 37.7
+     - 29.3
+     - 4.1
+     - 37.6
      - 0.164
+     - 34.1
      - 181
      - 236
    * - sf_cold
-     - 3.3
-     - 12.4
+     - 5.8
+     - 9.8
      - 17.6
-     - 0.124
+     - 0.128
+     - 28.6
      - 187
-     - 292
+     - 290
    * - sf_hot
-     - 24.2
-     - 5.6
+     - 25.7
+     - 4.1
      - 33.6
-     - 0.164
+     - 0.168
+     - 38.0
      - 188
      - 280
    * - fs_cold
-     - 1.3
-     - 15.7
+     - 4.4
+     - 12.6
      - 19.1
      - 0.128
+     - 28.6
      - 189
-     - 280
+     - 278
    * - fs_hot
-     - 21.1
-     - 9.7
+     - 22.9
+     - 7.9
      - 34.7
      - 0.168
+     - 38.0
      - 187
      - 273
 
@@ -209,90 +221,105 @@ SG13G2 at 1.08 V:
      - injection spread (nA)
      - largest drift (nA)
      - compliance (V)
-     - held resistance (Gohm)
+     - held resistance, g1 floating (Mohm)
+     - held resistance, g1 held (Gohm)
      - settling (ns)
    * - tt
-     - 2.6
+     - 2.9
+     - 4.8
      - 5.5
-     - 5.5
-     - 0.126
+     - 0.128
+     - 88.1
      - 1.07
-     - 383
+     - 381
    * - tt_cold
-     - 3.0
-     - 5.7
+     - 3.3
+     - 4.9
      - 6.9
      - 0.096
+     - 80.6
      - 0.809
      - 491
    * - tt_hot
-     - 2.5
-     - 5.2
+     - 2.8
+     - 4.6
      - 4.6
      - 0.161
+     - 98.1
      - 1.32
-     - 449
+     - 447
    * - ss_cold
-     - 2.3
-     - 5.0
+     - 1.9
+     - 4.2
      - 2.8
      - 0.101
+     - 87.8
      - 1
-     - 460
+     - 462
    * - ss_hot
-     - 2.3
-     - 4.8
+     - 1.7
+     - 4.2
      - 2.3
      - 0.169
+     - 108.0
      - 1.69
-     - 479
+     - 477
    * - ff_cold
-     - 13.0
-     - 6.9
-     - 15.8
+     - 13.6
+     - 6.1
+     - 15.7
      - 0.093
-     - 0.679
+     - 72.8
+     - 0.68
      - 481
    * - ff_hot
-     - 14.8
-     - 4.9
+     - 15.3
+     - 4.4
      - 16.0
      - 0.539
+     - 87.5
      - 1.02
      - 410
    * - sf_cold
-     - 2.2
-     - 5.7
+     - 1.7
+     - 4.8
      - 4.7
      - 0.099
+     - 77.7
      - 0.641
      - 407
    * - sf_hot
-     - 2.0
-     - 5.2
+     - 1.7
+     - 4.6
      - 3.5
      - 0.163
+     - 97.2
      - 1.24
      - 447
    * - fs_cold
-     - 6.3
-     - 5.6
+     - 6.9
+     - 4.9
      - 10.0
      - 0.096
+     - 81.2
      - 0.821
      - 493
    * - fs_hot
-     - 5.8
-     - 4.9
+     - 6.3
+     - 4.3
      - 5.0
-     - 0.155
+     - 0.158
+     - 98.0
      - 1.26
      - 453
 
-Every binding row is met at every corner on both kits: the memory spread is at most 27.6 nA on SKY130 (ff_hot) and 14.8 nA on SG13G2 (ff_hot) against 100 nA, and the compliance figure at most 0.172 V and 0.539 V against 0.6 V (the latter explained below).
-Over 40 fixed-seed samples at tt the memory spread stays at or below 9.9 nA on SKY130 and 4.3 nA on SG13G2.
-At the stretch supplies (1.4 V on SKY130, 1.0 V on SG13G2) it is at most 22.9 nA and 15.9 nA.
-The held output resistance is 181 Gohm or more on SKY130 and 0.64 Gohm or more on SG13G2, and the copier settles within 319 ns and 493 ns.
+Every binding row is met at every corner on both kits: the memory spread is at most 29.3 nA on SKY130 (ff_hot) and 15.3 nA on SG13G2 (ff_hot) against 100 nA, and the compliance figure at most 0.172 V and 0.539 V against 0.6 V (the latter explained below).
+Over 40 fixed-seed samples at tt the memory spread stays at or below 10.5 nA on SKY130 and 4.6 nA on SG13G2.
+At the stretch supplies (1.4 V on SKY130, 1.0 V on SG13G2) it is at most 24.9 nA and 16.5 nA.
+With ``g1`` floating the held output resistance is 25.7 to 42.0 Mohm on SKY130, which misses the 50 Mohm stretch row at every corner, and 72.8 to 108.0 Mohm on SG13G2.
+With ``g1`` held by a source it is 181 Gohm or more on SKY130 and 0.64 Gohm or more on SG13G2, so nearly all of the conductance is the coupling of ``x`` into ``g1``, through which the held current follows ``x``.
+On the schematic, without the wiring, the SKY130 copier reads at the bench's 10 Gohm floor and the SG13G2 copier gives 0.64 to 1.67 Gohm (``signoff sim ... copier_compliance --schematic`` on the same commit).
+The copier settles within 317 ns and 493 ns.
 
 The compliance figure on SG13G2 at ff_hot (0.539 V, and 0.499 V in the same run at 1.0 V) is set on the way up, and it is the trace of the way down.
 The sweep starts at vdd/2, goes down to vss and then up to vdd, so the top half is measured after ``x`` has spent several microseconds near vss.
@@ -332,4 +359,5 @@ Not met
 -------
 
 The cascode_quarter_w_copier fault is not caught (pending rows ``sky130:faults:cascode_quarter_w_copier`` and ``sg13g2:faults:cascode_quarter_w_copier``).
+The held output resistance with ``g1`` floating misses its stretch row on SKY130 (pending row ``cells:copier:output_resistance:sky130``).
 Nothing else of the copier is open.
