@@ -4,6 +4,7 @@
 * then holds nothing. Two more channels repeat both sweeps after pd has been integrated to a full-scale output of
 * {{ full_scale }} A, and there the value at vdd/2 must be within {{ window_na }} nA of full scale.
 {% import "channel_macros.j2" as macros %}
+{% import "held_rout.j2" as rout with context %}
 {{ macros.clocks(clocks) }}
 {% for name in ("down", "up", "sdown", "sup") %}
 {{ macros.channel(name, full_scale, ibias, photodiode) }}
@@ -91,36 +92,8 @@ if headroom <= {{ limit }}
   let pass = 1
 end
 echo "pass = $&pass"
-meas tran step_base find i(voutrstep) at={{ rout_base_read }}
-meas tran twin_base find i(voutrtwin) at={{ rout_base_read }}
-meas tran step_up find i(voutrstep) at={{ rout_up_read }}
-meas tran twin_up find i(voutrtwin) at={{ rout_up_read }}
-meas tran step_down find i(voutrstep) at={{ rout_down_read }}
-meas tran twin_down find i(voutrtwin) at={{ rout_down_read }}
 * out {{ rout_step }} V higher takes {{ rout_step }} V / rout off the current out of the cell, and lower adds it
-* each side is taken from the difference before the first ramp, which holds the two cells' own mismatch
-let shift_up = (twin_up - step_up) - (twin_base - step_base)
-let shift_down = (step_down - twin_down) - (step_base - twin_base)
-* under 0.1 nS the shifts are within the simulator's current tolerance, so the figure stops at 10 Gohm there rather
-* than take the sign of that noise or divide by zero
-let conductance_both = (shift_up + shift_down) / (2 * {{ rout_step }})
-let conductance_up = shift_up / {{ rout_step }}
-let conductance_down = shift_down / {{ rout_step }}
-if abs(conductance_both) < 1e-10
-  let conductance_both = 1e-10
-end
-if abs(conductance_up) < 1e-10
-  let conductance_up = 1e-10
-end
-if abs(conductance_down) < 1e-10
-  let conductance_down = 1e-10
-end
-let rout_both = 1 / conductance_both / 1e6
-let rout_up = 1 / conductance_up / 1e6
-let rout_down = 1 / conductance_down / 1e6
-echo "rout_mohm = $&rout_both"
-echo "rout_up_mohm = $&rout_up"
-echo "rout_down_mohm = $&rout_down"
+{{ rout.figures("vout") }}
 meas tran stored_pd find v(pddown) at={{ settle_end }}
 meas tran stored_g1 find v(xdown.xcopier.g1) at={{ settle_end }}
 alter vpdr dc = $&stored_pd

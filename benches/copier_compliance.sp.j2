@@ -2,6 +2,7 @@
 * the headroom is the larger of the lowest x and vdd less the highest x at which the held current stays
 * within {{ window_na }} nA of its value at vdd/2; it is vdd when that value is itself more than {{ window_na }} nA
 * from the stored current, because the copier then holds nothing
+{% import "held_rout.j2" as rout with context %}
 
 vdd vdd 0 {vdd}
 ibias ibias 0 dc {{ ibias }}
@@ -57,37 +58,9 @@ if abs(middle) > {{ window }}
   let headroom = top
 end
 echo "headroom_v = $&headroom"
-* the current of a read source is the held current with its sign turned
-meas tran step_base find i(vreadrstep) at={{ rout_base_read }}
-meas tran twin_base find i(vreadrtwin) at={{ rout_base_read }}
-meas tran step_up find i(vreadrstep) at={{ rout_up_read }}
-meas tran twin_up find i(vreadrtwin) at={{ rout_up_read }}
-meas tran step_down find i(vreadrstep) at={{ rout_down_read }}
-meas tran twin_down find i(vreadrtwin) at={{ rout_down_read }}
-* x {{ rout_step }} V higher draws {{ rout_step }} V / rout more into the copier, and lower draws less
-* each side is taken from the difference before the first ramp, which holds the two cells' own mismatch
-let shift_up = (twin_up - step_up) - (twin_base - step_base)
-let shift_down = (step_down - twin_down) - (step_base - twin_base)
-* under 0.1 nS the shifts are within the simulator's current tolerance, so the figure stops at 10 Gohm there rather
-* than take the sign of that noise or divide by zero
-let conductance_both = (shift_up + shift_down) / (2 * {{ rout_step }})
-let conductance_up = shift_up / {{ rout_step }}
-let conductance_down = shift_down / {{ rout_step }}
-if abs(conductance_both) < 1e-10
-  let conductance_both = 1e-10
-end
-if abs(conductance_up) < 1e-10
-  let conductance_up = 1e-10
-end
-if abs(conductance_down) < 1e-10
-  let conductance_down = 1e-10
-end
-let rout_both = 1 / conductance_both / 1e6
-let rout_up = 1 / conductance_up / 1e6
-let rout_down = 1 / conductance_down / 1e6
-echo "rout_mohm = $&rout_both"
-echo "rout_up_mohm = $&rout_up"
-echo "rout_down_mohm = $&rout_down"
+* the current of a read source is the held current with its sign turned, so x {{ rout_step }} V higher draws
+* {{ rout_step }} V / rout more into the copier and lowers it
+{{ rout.figures("vread") }}
 meas tran stored find v(xdut.g1) at={{ settle_end }}
 set stored_g1 = $&stored
 let error = middle * 1e9
