@@ -92,6 +92,19 @@ def test_held_output_resistance_counts_the_coupling_into_g1(kit, tmp_path):
     assert found["rout_forced_mohm"] == pytest.approx(100, rel=0.01)
 
 
+
+def test_held_output_resistance_without_output_conductance_stays_finite(kit, tmp_path):
+    found = run(kit, "copier_compliance", "copier_rout.spice", tmp_path, ["rout_mohm", "rout_up_mohm", "rout_down_mohm"],
+                ".param rout=1e30 couple=1e-21\n")
+    # 10 Gohm, where the shifts reach the simulator's current tolerance
+    assert all(value == pytest.approx(1e4) for value in found.values())
+
+
+def test_held_output_resistance_just_inside_its_floor(kit, tmp_path):
+    # 8 Gohm is 0.125 nS, just above the 0.1 nS where the figure stops
+    found = run(kit, "copier_compliance", "copier_rout.spice", tmp_path, ["rout_mohm"], ".param rout=8e9 couple=1e-21\n")
+    assert found["rout_mohm"] == pytest.approx(8e3, rel=0.1)
+
 def test_settling_of_a_first_order_copy(kit, tmp_path):
     # tau = 2 pF / 10 uS = 0.2 us; g1 moves 0.9 V and the band is 10 nA / 10 uS = 1 mV
     found = run(kit, "copier_settle", "copier_rc.spice", tmp_path, ["settle_ns", "band_uv"])

@@ -72,6 +72,11 @@ def test_a_held_output_resistance_that_is_not_positive_fails(tmp_path, sky130, r
         model.characterisation(sky130, fake_run(tmp_path, rout=rout), "tt", 1.62)
 
 
+def test_a_held_output_resistance_just_above_zero_is_read(tmp_path, sky130):
+    data = model.characterisation(sky130, fake_run(tmp_path, rout=0.001), "tt", 1.62)
+    assert data["rout"] == pytest.approx(1e3)
+
+
 @pytest.mark.parametrize("row", ["memory_error", "supply_current"])
 def test_a_missing_row_fails(tmp_path, sky130, row):
     values = ["row,where,value,unit,netlist", "memory_error,tt,7.5,nA,layout", "supply_current,tt vdd=1.8,36.9,uA,layout"]
