@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the package is taken from this tree, so a patched copy builds its own generators
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings crossings-extracted mc-full lock pending clean
+.PHONY: all venv build $(addprefix build-,$(KITS)) $(addprefix build-defaults-,$(KITS)) signoff $(addprefix signoff-,$(KITS)) test pytest headroom rings $(addprefix rings-,$(KITS)) pictures crossings crossings-extracted mc-full attempts lock pending clean
 
 all: signoff
 
@@ -113,6 +113,17 @@ mc-full: $(addprefix build-defaults-,$(KITS))
 	    done; \
 	    $(PYTHON) -m centroidcells.mcfull --kit $$kit --build $(BUILD) || status=1; \
 	done; echo "stage mc-full: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the candidate sizes of attempts/mirror.toml on the mirror rows, outside CI: each kit's defaults and candidates are
+# built under build/attempts and run in one mirror deck by a configuration of their rows alone (doc/mirrors.rst)
+ATTEMPTS := $(BUILD)/attempts
+
+attempts: venv
+	@start=$$(date +%s); status=0; for kit in $(KITS); do \
+	    { $(PYTHON) -m centroidcells.attempts --kit $$kit --root $(ATTEMPTS) && \
+	      signoff sim $(ATTEMPTS)/mirror_$$kit.toml mirror -j 2 --out $(ATTEMPTS)/sim/$$kit; } \
+	        || { echo "attempts: $$kit failed"; status=1; }; \
+	done; echo "stage attempts: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # the datasheets of both kits from the last signoff runs, outside CI; DATASHEET_CONFIG names another
 # configuration (% for the kit), for example HEAD:signoff/%.toml for the one a run was made from

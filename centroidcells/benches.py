@@ -157,24 +157,28 @@ def channel_context(kit, bench):
     raise KeyError(f"no bench context for {bench}")
 
 
-def mirror_context(kit):
+def mirror_defaults(kit):
+    """The eight default mirrors in the order of the bench."""
+    return [mirror.mirror(kit, family, style, kind)
+            for family in mirror.FAMILIES for style in mirror.STYLES for kind in POLARITIES]
+
+
+def mirror_context(kit, candidates=()):
+    """The default mirrors, then any other mirror cells given as (cell, suffix) under their keys with the suffix."""
     values = kit.data["benches"]["mirror"]
     high, low = values["currents"]
-    cells = []
-    for family in mirror.FAMILIES:
-        for style in mirror.STYLES:
-            for kind in POLARITIES:
-                cells.append(mirror_entry(values, mirror.mirror(kit, family, style, kind)))
+    cells = [mirror_entry(values, cell) for cell in mirror_defaults(kit)]
+    cells += [mirror_entry(values, cell, suffix) for cell, suffix in candidates]
     return {"kit": kit, "cells": cells, "high": f"{high:g}", "low": f"{low:g}"}
 
 
-def mirror_entry(values, cell):
+def mirror_entry(values, cell, suffix=""):
     family, style, kind = (cell.params[key] for key in ("family", "style", "polarity"))
     polarity = 1 if kind == "n" else -1
     cascode = family == "cascode"
     return {
         "name": cell.name,
-        "key": f"{family}_{style}_{kind}",
+        "key": f"{family}_{style}_{kind}{suffix}",
         "kind": kind,
         "rail": POLARITIES[kind][1],
         "cascode": cascode,
@@ -184,13 +188,14 @@ def mirror_entry(values, cell):
     }
 
 
-def render(kit, bench):
+def render(kit, bench, values=None):
+    """The bench's deck, from its own context unless values gives another."""
     template = TEMPLATES.get(bench, bench)
-    return environment(BENCHES).get_template(f"{template}.sp.j2").render(**context(kit, bench))
+    return environment(BENCHES).get_template(f"{template}.sp.j2").render(**(values or context(kit, bench)))
 
 
-def write(kit, bench, path):
+def write(kit, bench, path, values=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(kit, bench))
+    path.write_text(render(kit, bench, values))
     return path

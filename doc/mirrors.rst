@@ -251,19 +251,26 @@ The remedies were taken in the usual order of longer units, a larger overdrive a
 More units leave a systematic ratio error unchanged, so the third attempt of a ratio row takes length and overdrive further instead.
 The bench is the one of the Matching section (10 and 1 uA, the output at mid compliance, the same cascode offsets, 40 fixed-seed samples at tt), and only the cell changes.
 
-The candidates were built by ``python -m centroidcells build --kit KIT --cell mirror --param ... --root build/attempts``.
-The mirror bench template was then rendered with the eight default cells followed by the candidates, each under its key with a suffix ``_aN`` (``build/attempts/KIT/benches/mirror.sp``).
-The configuration ``build/attempts/mirror_KIT.toml`` includes the kit's limits file and lists these cells and their rows only.
-The rendering and the configuration were written by scratch scripts under ``build/attempts``, which are not committed, so no committed bench repeats these runs, and no size is signed off on them.
-Every figure in the tables comes from
+The candidates are listed in ``attempts/mirror.toml``, each with the default mirror it is an attempt on, its sizes, its run key on each kit and the rows it is measured on.
+``make attempts`` builds the eight default mirrors and the candidates of each kit under ``build/attempts`` with the project's own generators, and renders the mirror bench template with the default cells first and the candidates after them, each under its key with a suffix ``_aN`` (``build/attempts/KIT/benches/mirror.sp``).
+It writes the configuration ``build/attempts/mirror_KIT.toml``, which includes the kit's limits file and lists these cells and their rows only, with the limits of the default cell's rows in ``signoff/KIT.toml`` (``python -m centroidcells.attempts --kit KIT``).
+It then runs
 
 .. code-block:: sh
 
    signoff sim build/attempts/mirror_KIT.toml mirror -j 2 --out build/attempts/sim/KIT
 
 on the extracted cells, where the ratio error is the worst of the eleven corners and sigma over mean comes from the 40 samples at tt.
-The default cells come first in the deck and draw the same numbers as in the signoff run, so they repeat its figures to the last printed digit, samples included.
-Before that run, most candidates were run on their schematic netlists in a copy of the signoff deck of each corner (``build/attempts/runs``), and those ratio errors agree with the extracted ones within 0.001 %.
+The target runs outside CI, and no size is signed off on it.
+The figures in the tables were first made by scratch scripts that are no longer kept, and every one of them was repeated to its printed digit by ``make attempts`` on commit bcad313 with the candidate list and ``centroidcells/attempts.py`` added, and again on the commit that added them.
+
+The deck takes the candidates in the order of their run keys, and each sample draws mismatch device by device in that order.
+A new candidate must therefore take the next free key of its kit, because a candidate placed earlier would change the sigma over mean of every candidate after it.
+The default cells come first and draw the same mismatch as in the signoff run, so their figures in the tables are those of the signoff run.
+In ``build/attempts/sim/KIT/spec/values.csv`` a few of their figures differ from the signoff run's in the fifth or sixth digit, at most 0.108339 % against 0.108316 % for ``mirror_cascode_cc_p`` at ff_hot on SG13G2.
+The same deck without the candidates repeats the signoff run's figures exactly (checked at ff_hot and tt_hot on SG13G2).
+The operating point of the whole deck is solved at once, so the candidates beside the defaults change where its iterations stop.
+Before the first of these runs, most candidates were run on their schematic netlists in a copy of the signoff deck of each corner (``build/attempts/runs``), and those ratio errors agree with the extracted ones within 0.001 %.
 The schematic sigma over mean differs even for a default cell (0.79 % against 1.08 % for ``mirror_simple_cc_n`` on SG13G2), because the models draw mismatch in the order of the devices in the netlist.
 The misses of 1.08 % against 1.06 % therefore lie well within the uncertainty of 40 samples.
 

@@ -16,7 +16,7 @@ make test   # the tests, the headroom comparison, the ring check and signoff on 
 
 `make pictures` builds both kits and draws every default cell and a few of the grid as `doc/pictures/KIT/CELL.svg` for the reference pages (`python -m centroidcells.pictures --kit KIT --cell CELL` draws one). Magic reads the cell's GDS, flattens it and saves it as a .mag, and its rectangles are drawn by layer in the colours of the kit's KLayout layer properties. The layers, their Magic types, colours and stacking order are the `[picture]` table of the kit data. Rectangles that touch or overlap on one layer are merged, and the size in the title is that of the drawn layers, so implants and the p-well are not counted. The pictures are generated files and are not edited by hand. A missing GDS, a failed Magic run or a layout without paint on the drawn layers gives no picture and a non-zero exit.
 
-The datasheets of the channel (doc/datasheet/channel_sky130.rst and doc/datasheet/channel_sg13g2.rst) and of each family of primitives (doc/datasheet/KIT/) are generated from the last signoff run of each kit by `make datasheet` (`centroidcells datasheet --kit KIT`), outside CI. `make mc-full`, also outside CI, runs 500 mismatch samples of the memory, compliance and gain benches at tt on both kits (`signoff sim signoff/KIT.toml BENCH --corner tt --samples 500`) and writes the two yields and the gain sigma to doc/datasheet/mc_full_KIT.csv (`python -m centroidcells.mcfull --kit KIT`), which the datasheets show.
+The datasheets of the channel (doc/datasheet/channel_sky130.rst and doc/datasheet/channel_sg13g2.rst) and of each family of primitives (doc/datasheet/KIT/) are generated from the last signoff run of each kit by `make datasheet` (`centroidcells datasheet --kit KIT`), outside CI. `make mc-full`, also outside CI, runs 500 mismatch samples of the memory, compliance and gain benches at tt on both kits (`signoff sim signoff/KIT.toml BENCH --corner tt --samples 500`) and writes the two yields and the gain sigma to doc/datasheet/mc_full_KIT.csv (`python -m centroidcells.mcfull --kit KIT`), which the datasheets show. `make attempts`, outside CI as well, builds the candidate sizes of `attempts/mirror.toml` beside the eight default mirrors under `build/attempts`, renders them into one mirror bench with a configuration of their rows (`python -m centroidcells.attempts --kit KIT`) and runs it with `signoff sim` on both kits, which repeats the attempts on the open mirror rows of doc/mirrors.rst.
 
 `make symbols` rewrites the xschem symbols of every cell that `signoff/KIT.toml` lists and the channel's testbench `xschem/KIT/channel_tb.sch` of each kit (`python -m centroidcells.symbols`), which `xschem -n -s -q -x --rcfile xschem/xschemrc` netlists in batch into a deck for ngspice (doc/xschem.rst).
 
@@ -44,6 +44,7 @@ The locked specification (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.t
 | centroidcells/pdleak.py | the leakage into the channel's integration node pd and the sizing of Mrep and Mg |
 | centroidcells/noise.py | the channel's noise bench: `.noise` spectra by device, trnoise sources, the reads and their bound, and the self-checks |
 | centroidcells/crossings.py | the crossing runs of the channel |
+| attempts/, centroidcells/attempts.py | the candidate sizes tried on the open mirror rows, and their build, bench and configuration |
 | centroidcells/coupling.py | the wiring capacitance from the clocks to g1 and pd in an extracted channel |
 | centroidcells/model.py, veriloga/ | the channel's Verilog-A model, the fit of its cards from a signoff run and its comparison bench |
 | centroidcells/pictures.py | the SVG layout pictures of the reference pages, drawn from Magic's flattened cells |
