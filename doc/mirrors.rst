@@ -262,13 +262,12 @@ It then runs
 
 on the extracted cells, where the ratio error is the worst of the eleven corners and sigma over mean comes from the 40 samples at tt.
 The target runs outside CI, and no size is signed off on it.
-The figures in the tables were first made by scratch scripts that are no longer kept, and every one of them was repeated to its printed digit by ``make attempts`` on commit bcad313 with the candidate list and ``centroidcells/attempts.py`` added, and again on the commit that added them.
+The figures in the tables come from ``make attempts`` on commit 32d96d0.
 
 The deck takes the candidates in the order of their run keys, and each sample draws mismatch device by device in that order.
 A new candidate must therefore take the next free key of its kit, because a candidate placed earlier would change the sigma over mean of every candidate after it.
-The default cells come first and draw the same mismatch as in the signoff run, so their figures in the tables are those of the signoff run.
-In ``build/attempts/sim/KIT/spec/values.csv`` a few of their figures differ from the signoff run's in the fifth or sixth digit, at most 0.108339 % against 0.108316 % for ``mirror_cascode_cc_p`` at ff_hot on SG13G2.
-The same deck without the candidates repeats the signoff run's figures exactly (checked at ff_hot and tt_hot on SG13G2).
+The default cells come first and draw the same mismatch as in the signoff run, and the tables give the signoff run's figures for them.
+In the attempts run a few of these differ from the signoff run's in the fifth or sixth digit, at most 0.108339 % against 0.108316 % for ``mirror_cascode_cc_p`` at ff_hot on SG13G2.
 The operating point of the whole deck is solved at once, so the candidates beside the defaults change where its iterations stop.
 Before the first of these runs, most candidates were run on their schematic netlists in a copy of the signoff deck of each corner (``build/attempts/runs``), and those ratio errors agree with the extracted ones within 0.001 %.
 The schematic sigma over mean differs even for a default cell (0.79 % against 1.08 % for ``mirror_simple_cc_n`` on SG13G2), because the models draw mismatch in the order of the devices in the netlist.
