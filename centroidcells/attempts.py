@@ -2,7 +2,6 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -147,14 +146,10 @@ def table(name, entry):
 
 
 def signoff_config(kit):
-    path = SIGNOFF / f"{kit.name}.toml"
-    if not path.is_file():
-        raise AttemptError(f"no signoff configuration at {path}")
-    with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise AttemptError(f"{path}: {error}") from None
+    try:
+        return read_toml(SIGNOFF / f"{kit.name}.toml", "signoff configuration")
+    except ParameterError as error:
+        raise AttemptError(str(error)) from None
 
 
 def configuration(kit, candidates, root, source=CANDIDATES):
